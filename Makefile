@@ -9,9 +9,27 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := sc_switch clkgen preamp latch bias lvlshift
 BUILT := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist clean
+.PHONY: all netlist clean setup test converter
 
-all: $(BUILT)
+all: $(BUILT) logic
+
+# Install the Python packages that the scripts import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# Run the unit tests, then sign off every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+# Run the converter at typical and plot its start-up
+CONVERTER_RUN := build/converter/spec/converter/tt_vdd_3.0
+converter: setup all
+	signoff sim signoff/bafsc.toml converter --corner tt --samples 0 --at vdd=3.0 --out build/converter
+	$(PYTHON) benches/plot_startup.py $(CONVERTER_RUN)/converter.dat doc/startup.png
 
 # Netlist the leaf schematics into build/, then copy them over the committed ones
 netlist: $(BUILT)

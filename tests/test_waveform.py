@@ -178,3 +178,52 @@ def test_post_fails_on_missing_and_garbled_runs(tmp_path, capsys):
     (tmp_path / "converter.dat").write_text("0 1\nnot numbers\n")
     assert converter_post.main() == 1
     assert "converter_post:" in capsys.readouterr().out
+
+
+def reenable_wave(first_peak, second_peak, pgood_again=True):
+    """A synthetic re-enable run: PGOOD at 10 us, EN low from 11 to 13 us, PGOOD again at 20 us."""
+    wave = converter_wave(200e-6)
+    time, vdd = wave["time"], 3.0
+    wave["en"] = np.where((time > 0.2e-6) & ((time < 11e-6) | (time > 13e-6)), vdd, 0.0)
+    wave["pgood"] = np.where(((time > 10e-6) & (time < 11.01e-6)) | ((time > 20e-6) & pgood_again), 1.1, 0.0)
+    wave["vout"] = np.full_like(time, 1.1)
+    wave["vout"][(time > 12e-6) & (time < 12.1e-6)] = first_peak
+    wave["vout"][(time > 16e-6) & (time < 16.1e-6)] = second_peak
+    return wave
+
+
+def test_reenable_figures_and_worst_peak_in_both_orders():
+    print("re-enable figures: 2 us off, PGOOD 7 us after EN, highest rail peak")
+    for first, second in ((1.13, 1.16), (1.16, 1.13)):
+        found = dict(converter_post.reenable_figures(reenable_wave(first, second)))
+        assert found["t_off_us"] == pytest.approx(2.0, abs=0.01)
+        assert found["t_pgood_us"] == pytest.approx(7.0, abs=0.01)
+        assert found["vout_max_v"] == pytest.approx(1.16)
+        assert found["pgood_low_v"] == pytest.approx(0.0)
+        assert found["pgood_rail_err_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_reenable_without_second_pgood_fails():
+    print("re-enable figures: PGOOD never returns, so the measure fails")
+    with pytest.raises(wf.MeasureError):
+        converter_post.reenable_figures(reenable_wave(1.1, 1.1, pgood_again=False))
+
+
+def test_cellramp_figures():
+    print("cell-ramp figures: cell final at 10.2 us, PGOOD at 20 us")
+    wave = converter_wave(200e-6)
+    time = wave["time"]
+    wave["vbat"] = 3.0 * np.clip((time - 0.2e-6) / 10e-6, 0, 1)
+    wave["pgood"] = np.where(time > 20e-6, 1.1, 0.0)
+    found = dict(converter_post.cellramp_figures(wave))
+    assert found["t_pgood_us"] == pytest.approx(20 - 10.19, abs=0.02)
+    assert found["cb_min_v"] == pytest.approx(-0.2)
+    wave["pgood"] = np.zeros_like(time)
+    with pytest.raises(wf.MeasureError):
+        converter_post.cellramp_figures(wave)
+
+
+def test_post_rejects_unknown_case(capsys):
+    print("converter post: an unknown case must fail")
+    sys.argv = ["converter_post.py", "--case", "nokind", "."]
+    assert converter_post.main() == 1

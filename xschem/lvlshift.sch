@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {Release, REL = EN and READY} -100 -120 0 0 0.25 0.25 {}
-T {Inverter 1u / 0.5u pmos, 0.5u / 0.6u nmos.
+T {Inverter 2u / 1u pmos, 1u / 1u nmos.
 It drives seven gates across the block.} 380 -60 0 0 0.2 0.2 {}
 T {Up-shifters and forcing} -100 100 0 0 0.25 0.25 {}
 T {Until REL is high the outputs are forced after the shifters:
 CALV low, TRIM at mid-code 10000. The forcing does not depend
 on the shifter latches, which are undefined while the rail is at 0.} -100 1020 0 0 0.2 0.2 {}
 T {Down-shifters on the rail} 600 100 0 0 0.25 0.25 {}
-T {Bleed 199 uA at 1.1 V, tt. Gate at the rail only, so minimum L.
+T {Bleed 200 uA at 1.1 V, tt. L 1 um like every logic device.
 hv rather than lv because the drain is the rail, which a stuck
-comparator can pump to 1.6 V. 149 uA at ss_cold (1.078 V),
-242 uA at ff_hot (1.122 V), 116 to 330 uA at the crossings.} 820 640 0 0 0.2 0.2 {}
+comparator can pump to 1.6 V. 143 uA at ss_cold (1.078 V),
+258 uA at ff_hot (1.122 V).} 820 640 0 0 0.2 0.2 {}
 T {Wire loads} 1100 100 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=VBAT}
 C {iopin.sym} -600 -270 0 0 {name=p2 lab=VSS}
@@ -129,21 +129,24 @@ C {lab_pin.sym} 200 950 0 0 {name=l71 lab=TRIMB0}
 C {lab_pin.sym} 200 970 0 0 {name=l72 lab=RELB}
 C {lab_pin.sym} 400 910 0 1 {name=l73 lab=TRIM0}
 C {lvlshift_down.sym} 700 200 0 0 {name=xdn_clk}
-C {lab_pin.sym} 600 160 0 0 {name=l74 lab=VOUT}
+C {lab_pin.sym} 600 160 0 0 {name=l74 lab=VBAT}
 C {lab_pin.sym} 600 180 0 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 600 200 0 0 {name=l76 lab=CLK}
+C {lab_pin.sym} 600 200 0 0 {name=l76 lab=VOUT}
+C {lab_pin.sym} 600 220 0 0 {name=l74b lab=CLK}
 C {lab_pin.sym} 800 160 0 1 {name=l77 lab=CLK_R}
 C {lvlshift_down.sym} 700 350 0 0 {name=xdn_dec}
-C {lab_pin.sym} 600 310 0 0 {name=l78 lab=VOUT}
+C {lab_pin.sym} 600 310 0 0 {name=l78 lab=VBAT}
 C {lab_pin.sym} 600 330 0 0 {name=l79 lab=VSS}
-C {lab_pin.sym} 600 350 0 0 {name=l80 lab=DEC}
+C {lab_pin.sym} 600 350 0 0 {name=l80 lab=VOUT}
+C {lab_pin.sym} 600 370 0 0 {name=l78b lab=DEC}
 C {lab_pin.sym} 800 310 0 1 {name=l81 lab=DEC_R}
 C {lvlshift_down.sym} 700 500 0 0 {name=xdn_rst}
-C {lab_pin.sym} 600 460 0 0 {name=l82 lab=VOUT}
+C {lab_pin.sym} 600 460 0 0 {name=l82 lab=VBAT}
 C {lab_pin.sym} 600 480 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 600 500 0 0 {name=l84 lab=REL}
+C {lab_pin.sym} 600 500 0 0 {name=l84 lab=VOUT}
+C {lab_pin.sym} 600 520 0 0 {name=l82b lab=REL}
 C {lab_pin.sym} 800 460 0 1 {name=l85 lab=RSTN_R}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 700 0 0 {name=MBLEED l=1u w=13u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 700 0 0 {name=MBLEED l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 670 0 1 {name=l86 lab=VOUT}
 C {lab_pin.sym} 680 700 0 0 {name=l87 lab=BLEED_R}
 C {lab_pin.sym} 720 730 0 1 {name=l88 lab=VSS}

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Rail inverter for the complement.
-Gate sees only the rail, so minimum L.} -160 -330 0 0 0.2 0.2 {}
-T {Pull-downs 4u / 0.45u (ng 2), gate at the rail only.
-139 uA at ss_cold (1.078 V), 7x the keeper.} 240 -330 0 0 0.2 0.2 {}
-T {Keepers 0.3u / 1u, gate swings to VBAT (L >= 0.5u).
-20 uA at ss_cold, 2.6 V. The latch flips in under 1 ns.} 520 -330 0 0 0.2 0.2 {}
+Gate sees only the rail.} -160 -330 0 0 0.2 0.2 {}
+T {Pull-downs 5u / 1u (ng 2), gate at the rail only.
+50 uA at ss_cold (1.078 V), 5x the keeper.} 240 -330 0 0 0.2 0.2 {}
+T {Keepers 0.3u / 2u, gate swings to VBAT.
+10 uA at ss_cold, 2.6 V.} 520 -330 0 0 0.2 0.2 {}
 T {Wire loads} 780 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VBAT}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=VSS}

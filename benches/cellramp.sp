@@ -1,0 +1,34 @@
+bafsc converter cell ramp: VBAT from 0 in 10 us with EN tied high
+
+.param vdd=3.0 vref=1.1 iload=200u
+.param tstop=60u tramp=10u
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../netlist/bias.spice
+.include ../netlist/preamp.spice
+.include ../netlist/latch.spice
+.include ../netlist/clkgen.spice
+.include ../netlist/sc_switch.spice
+.include ../netlist/lvlshift.spice
+.include ../spice/bafsc_logic.spice
+.include ../spice/bafsc.spice
+.include converter_fixture.spice
+
+* Cell ramp, with EN tied to the cell
+vbat vbat 0 pwl(0 0 200n 0 {200n + tramp} {vdd})
+ren vbat en 50
+
+.save v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
+.tran 2n {tstop} uic
+
+* Stop 3 us after PGOOD
+.control
+stop when v(timer) > 3
+run
+wrdata cellramp.dat v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
+.endc
+.end

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan of bafsc was reviewed before any circuit existed, by reviewers who
+had only the specification and the plan. They worked concrete cases through
+it and reported the faults that they could show. A second review of the plan
+and specification added three cases (SR1 to SR3). Each finding below held for
+the plan, and the fix is in the design. The last column names the test or run
+that covers it, and says where that test is not built yet. Such items are on
+the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - serious
+     - At ff_hot the trim step grows to about 2.75 mV, and a plain search
+       leaves up to a whole step, so the residual plus DNL passes 3 mV.
+     - Five bits kept. A fixed half-step unit centres the residual (see SR2).
+       Step 1.4, 1.7 and 2.0 mV at ss_cold, tt and ff_hot, range at least
+       +/-22 mV at ss_cold.
+     - Calibration bench, 10 seeds at every corner, printing the step, both
+       range ends and the residual, and one case with a bench offset just past
+       a code boundary.
+   * - DR2
+     - serious
+     - At tt, 3.0 V and no load a transfer comes every 35 us or more, so an
+       8 us window holds no transfer or one.
+     - The controller current is the mean cell current over whole clock
+       cycles with no transfer. The measure fails unless the window holds no
+       transfer, and the rail-side current is printed beside it.
+     - Converter no-load run (row controller_current), and the unit tests of
+       the measure on synthetic traces with no transfer and with two.
+   * - DR3
+     - serious
+     - At ss_cold the rail domain is at 1.078 V. With VIN taken from the rail
+       every decision is "below", READY never sets and no offset is measured.
+     - VIN comes from its own source. A rising ramp measures the offset before
+       calibration and sets READY, and a slow ramp after the search measures
+       the residual.
+     - Calibration bench at every corner and seed, printing the times of
+       READY and CAL_DONE and failing without them.
+   * - DR4
+     - serious
+     - At ff_hot, 3.2 V, EN low for 2 us after PGOOD and then high, an
+       unbiased comparator fired at every edge and pumped the rail toward
+       1.6 V.
+     - No transfer until two clocks after BIASOK. READY needs two consecutive
+       "above" decisions. PGOOD means calibration done, and the start-up
+       figure measures the rail itself.
+     - Converter re-enable deck at ss_cold 2.6 V and ff_hot 3.2 V (rows
+       reenable_rail_max and reenable_pgood).
+   * - DR5
+     - serious
+     - A cell ramp with EN tied high left READY, the phase flop and the
+       up-shifters in random states, and with READY and CALV high nothing
+       fired.
+     - The VBAT-side control state is held reset while EN or BIASOK is low.
+       BIASOK is low through every bias start, a cell ramp included.
+     - Converter cell-ramp deck at ss_cold and ff_hot (row cellramp_pgood).
+       Runs that force READY and CALV high at power-up are not built yet.
+   * - DR6
+     - minor
+     - At ss_cold, 3.2 V, cap wcs, the ripple budget left out one decision
+       window of droop.
+     - Ripple is the step, one window of droop and the ESR spike. Cfly is
+       92 pF.
+     - Ripple row at 3.2 V, every corner and seed. The trough spread is not
+       printed yet.
+   * - DR7
+     - minor
+     - At ss_cold, 2.6 V, a 350 ohm switch path settled after the next edge,
+       which fired again.
+     - Switch path 150 ohm or less, timing counted from switch turn-on.
+     - Converter at ss_cold 2.6 V. The turn-on delay, the rail at the next
+       edge and the count of back-to-back fires are not printed yet.
+   * - DR8
+     - minor
+     - CALV fell with no synchronisation into the fire path, so the decision
+       taken on VREF could fire a spurious transfer.
+     - clkgen resamples CALV at the clock edge and discards the first decision
+       after CALV falls.
+     - Converter runs at every corner print fires_cal_to_pgood, the transfers
+       between the fall of CALV and PGOOD.
+   * - DR9
+     - minor
+     - S3 on before S4 pushes CB about 0.8 V below ground.
+     - S4 turns on before S3, and S3 is the weaker switch.
+     - Converter runs print cb_min_v, the lowest CB voltage.
+   * - DR10
+     - minor
+     - The plan's CI time did not count the no-load case, the drawn core or
+       the faults.
+     - Rows at one cell voltage share their seeded runs, and the calibration
+       bench uses one rising ramp and one short ramp.
+     - .ci/run prints its elapsed time. The datasheet with the CPU time of
+       each bench is not built yet.
+   * - DR11
+     - minor
+     - The rail error row runs 4 seeds and the calibration bench 10, so the
+       worst residual may never reach the converter.
+     - The converter's seeds are the calibration bench's first four. The model
+       records the rail error with the worst residual of the 10 seeds.
+     - The model and its record are not built yet.
+   * - SR1
+     - serious
+     - At 3.2 V, cap wcs, +12 mV offset before calibration and almost no
+       load, the last transfer before calibration leaves the rail about
+       30 mV high, and only the logic's few microamps pull it down. PGOOD
+       rises with the rail out of its band, and the rail enters the band
+       after 25 us.
+     - After CAL falls the logic turns on a bleed of about 200 uA on VOUT
+       until the first valid "below" decision, then removes it and asserts
+       PGOOD.
+     - Converter start-up at 3.2 V with a 2 uA load at ss_cold and ff_hot
+       (row startup_light_load).
+   * - SR2
+     - serious
+     - A search that keeps each bit whose trial has not passed the zero
+       leaves 0 to 1 step of residual, of one sign. A half-step unit present
+       in search and regulation alike only moves the codes.
+     - The half-step unit acts only while CALV is high, with the polarity that
+       makes the search round to the nearest code.
+     - Calibration bench case with the offset just past a code boundary.
+   * - SR3
+     - serious
+     - With the cell ramping and EN high, a reference that is still at 0.2 V
+       when BIASOK rises lets two "above" decisions set READY at a very low
+       rail, and the logic leaves reset before it can work.
+     - EN must stay low until VREF and CLK have settled, a cell ramp
+       included (a rule of the macro's port table). READY is also held reset
+       during the two-clock blanking after BIASOK.
+     - Port table in the README. Converter cell-ramp deck for the blanking.
+
+The review found these sound: the capacity of Cfly at 2.6 V, the step at
+3.2 V, the efficiency ceilings, the start-up total at ss_cold, the sampling
+order of DEC_R and CLK_R, the reset hold while the rail rises, the shifter
+polarities and mid-code forcing, the common mode of the preamplifier and latch
+at ss_cold, the tail headroom, the noise estimate and the MIM area.
+
+Two limits are recorded with no fix in this release. A comparator stuck at
+"below" pumps the rail toward VBAT / 2, and PGOOD does not watch the rail
+after calibration.
