@@ -24,9 +24,9 @@ XMtail tail vbp vbat vbat sg13_hv_pmos w=23.2u l=4u ng=16 m=1
 Vtail tail 0 pwl(0 {1.1 * vcell0 / vdd} 1u {1.1 * vcell0 / vdd} {1u + tcell} 1.1)
 XCtail tail 0 cparasitic C=5f
 
-* Next stage: clkgen input inverter on BIASOK
-XMbp biasokb biasok vbat vbat sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XMbn biasokb biasok 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1
+* Next stage: one clkgen gate input on BIASOK
+XMbp biasokb biasok vbat vbat sg13_hv_pmos w=1u l=1u ng=1 m=1
+XMbn biasokb biasok 0 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
 
 * Trapezoidal integration leaves a slow drift on the source currents of the PSP
 * devices, which the cell current would read. Gear does not.

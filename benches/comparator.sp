@@ -68,6 +68,10 @@ cdectb dectb 0 5f
 * Gear with default tolerances. Every transient run has a maximum step of 0.5 ns.
 .option method=gear
 
+* Start both SR latches in a known state. Otherwise the operating point finds them
+* balanced midway, drawing crowbar current, and the first decision can stall the transient.
+.ic v(xlat.qa)=0 v(xlt.qa)=0
+
 .control
 save v(dec) v(eval) v(vin) v(outp) v(outn) v(dect) v(xpre.tail) i(vpre) i(vlat)
 let vhalf = vddc / 2
@@ -114,8 +118,9 @@ while k < 5
   alter vt2 dc = $&level2
   alter vt1 dc = $&level1
   alter vt0 dc = $&level0
-  let lo = -0.048
-  let hi = 0.048
+  * Keep the first trial off VIN = VREF, where the balanced code leaves the latch exactly metastable
+  let lo = -0.0481
+  let hi = 0.0479
   let n = 0
   while n < 13
     let trial = vrefc + (lo + hi) / 2
@@ -186,8 +191,8 @@ destroy
 alter @vramp[pwl] = [ 0 0 250n 0 5.25u 0 ]
 
 * find the trip point of the second latch, then time its decisions at 1 mV either side of it
-let lo = -0.064
-let hi = 0.064
+let lo = -0.0641
+let hi = 0.0639
 let n = 0
 while n < 13
   let trial = (lo + hi) / 2

@@ -4,19 +4,20 @@
 .param vrefdc=1.1
 
 .lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
 .include ../netlist/preamp.spice
 .include ../netlist/latch.spice
+.include ../netlist/bias.spice
 
 * supplies
 vpre vbat_pre 0 {vdd}
 vlat vbat_lat 0 {vdd}
 
-* bench-only bias in place of the bias block: a diode of two VBP units fed with 0.5 uA, as its core branch
+* bias block, enabled from its own supply, so its rppd and core add their noise on VBP
 vbb vbat_bias 0 {vdd}
-ibias vbp 0 0.5u
-xmbias vbp vbp vbat_bias vbat_bias sg13_hv_pmos w=2.9u l=4u ng=2
+xbias vbat_bias 0 vbat_bias vbp biasok bias
 
 * reference and rail, with noiseless source resistors so that only the comparator is counted
 vvref vref_src 0 {vrefdc}
@@ -39,7 +40,7 @@ xlat vbat_lat 0 0 outp outn dec decb latch
 * The figure is an estimate from .noise: ngspice has no periodic noise analysis.
 * The latch samples the preamplifier output with no band limit of its own, so the output noise is
 * integrated from 1 kHz to 1 GHz, far past the preamplifier pole, and divided by the low-frequency gain.
-* Sparse is selected because KLU gives wrong .noise results.
+* Select the sparse solver here. ngspice aborts .noise under KLU, which the sign-off options select.
 .options sparse
 
 .control

@@ -63,19 +63,21 @@ BODY_FACTOR = 1.30
 DIBL_SHIFT = 0.009
 
 # Start-up, power-down and logic devices of the bias, set in the bias_start bench
-# rather than by gm/ID. Every gate here can see the full cell voltage.
+# rather than by gm/ID. Every gate here can see the full cell voltage. No sg13_hv
+# device here is shorter than 1 um, because shorter ones stall the transient
+# through the impact-ionisation model.
 SWITCHES = [
     ("bias", "biasok_leaker", 0.30, 100.0, 1, 0,
      f"PMOS on while EN is high, about {LEAKER * 1e6:.2f} uA at tt, BIASOK rises above about half the core current"),
-    ("bias", "biasok_hold", 0.50, 0.50, 1, 0, "PMOS holds NOK high while EN is low, so BIASOK has no glitch at EN"),
+    ("bias", "biasok_hold", 0.50, 1.0, 1, 0, "PMOS holds NOK high while EN is low, so BIASOK has no glitch at EN"),
     ("bias", "biasok_cap", 6.50, 6.50, 1, 0,
      "cap_cmim 63 fF from NOK to VBAT, keeps NOK high through a cell ramp against the leaker's channel charge"),
     ("bias", "startup", 0.30, 4.0, 1, 0, "NMOS pulls VBP down while NOK is high, off once the core conducts"),
-    ("bias", "startup_enable", 0.50, 0.60, 1, 0, "NMOS in series with the start-up, off while EN is low"),
-    ("bias", "powerdown_vbp", 0.50, 0.50, 1, 0, "PMOS pulls VBP to VBAT while EN is low"),
-    ("bias", "powerdown_vbn", 0.50, 0.60, 1, 0, "NMOS grounds VBN while EN is low"),
-    ("bias", "logic_pmos", 1.00, 0.50, 1, 0, "EN inverter and BIASOK NOR"),
-    ("bias", "logic_nmos", 0.50, 0.60, 1, 0, "EN inverter and BIASOK NOR"),
+    ("bias", "startup_enable", 0.50, 1.0, 1, 0, "NMOS in series with the start-up, off while EN is low"),
+    ("bias", "powerdown_vbp", 0.50, 1.0, 1, 0, "PMOS pulls VBP to VBAT while EN is low"),
+    ("bias", "powerdown_vbn", 0.50, 1.0, 1, 0, "NMOS grounds VBN while EN is low"),
+    ("bias", "logic_pmos", 1.00, 1.0, 1, 0, "EN inverter and BIASOK NOR"),
+    ("bias", "logic_nmos", 0.50, 1.0, 1, 0, "EN inverter and BIASOK NOR"),
 ]
 
 # Poly resistor (kit rppd)

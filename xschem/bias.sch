@@ -53,7 +53,7 @@ C {lab_pin.sym} 820 -210 0 0 {name=l28 lab=SU}
 C {lab_pin.sym} 780 -240 0 0 {name=l29 lab=NOK}
 C {lab_pin.sym} 820 -240 0 1 {name=l30 lab=VSS}
 T {Start-up, a few uA while NOK is high, off once the core conducts} 860 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -120 0 0 {name=MN10 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -120 0 0 {name=MN10 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -150 0 0 {name=l31 lab=SU}
 C {lab_pin.sym} 820 -90 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 780 -120 0 0 {name=l33 lab=EN}
@@ -63,51 +63,51 @@ C {sg13g2_pr/cap_cmim.sym} 1700 -500 0 0 {name=C10 model=cap_cmim w=6.5e-6 l=6.5
 C {lab_pin.sym} 1700 -530 0 0 {name=l35 lab=VBAT}
 C {lab_pin.sym} 1700 -470 0 0 {name=l36 lab=NOK}
 T {63 fF, holds NOK near VBAT through a cell ramp against the channel charge that the long leaker draws from it} 1740 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -20 0 0 {name=MP4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -20 0 0 {name=MP4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -50 0 0 {name=l37 lab=VBAT}
 C {lab_pin.sym} 820 10 0 0 {name=l38 lab=OR1}
 C {lab_pin.sym} 780 -20 0 0 {name=l39 lab=NOK}
 C {lab_pin.sym} 820 -20 0 1 {name=l40 lab=VBAT}
-T {BIASOK = NOR(NOK, ENB), gates at the full cell voltage, so minimum L is 0.5/0.6 um} 860 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=MP5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {BIASOK = NOR(NOK, ENB). L 1 um for every logic device: shorter hv devices stall the transient through impact ionisation} 860 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=MP5 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l41 lab=OR1}
 C {lab_pin.sym} 820 130 0 0 {name=l42 lab=BIASOK}
 C {lab_pin.sym} 780 100 0 0 {name=l43 lab=ENB}
 C {lab_pin.sym} 820 100 0 1 {name=l44 lab=VBAT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 240 0 0 {name=MN5 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 240 0 0 {name=MN5 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 210 0 0 {name=l45 lab=BIASOK}
 C {lab_pin.sym} 820 270 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 780 240 0 0 {name=l47 lab=NOK}
 C {lab_pin.sym} 820 240 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 360 0 0 {name=MN6 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 360 0 0 {name=MN6 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 330 0 0 {name=l49 lab=BIASOK}
 C {lab_pin.sym} 820 390 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 780 360 0 0 {name=l51 lab=ENB}
 C {lab_pin.sym} 820 360 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 380 0 0 {name=MP6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 380 0 0 {name=MP6 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 350 0 0 {name=l53 lab=VBAT}
 C {lab_pin.sym} -280 410 0 0 {name=l54 lab=ENB}
 C {lab_pin.sym} -320 380 0 0 {name=l55 lab=EN}
 C {lab_pin.sym} -280 380 0 1 {name=l56 lab=VBAT}
 T {EN inverter} -240 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 500 0 0 {name=MN7 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 500 0 0 {name=MN7 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 470 0 0 {name=l57 lab=ENB}
 C {lab_pin.sym} -280 530 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} -320 500 0 0 {name=l59 lab=EN}
 C {lab_pin.sym} -280 500 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 380 0 0 {name=MP7 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 380 0 0 {name=MP7 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=l61 lab=VBAT}
 C {lab_pin.sym} 220 410 0 0 {name=l62 lab=VBP}
 C {lab_pin.sym} 180 380 0 0 {name=l63 lab=EN}
 C {lab_pin.sym} 220 380 0 1 {name=l64 lab=VBAT}
 T {Pulls VBP to VBAT, so the core and every mirror are off} 260 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 500 0 0 {name=MN8 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 500 0 0 {name=MN8 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 470 0 0 {name=l65 lab=VBN}
 C {lab_pin.sym} 220 530 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 180 500 0 0 {name=l67 lab=ENB}
 C {lab_pin.sym} 220 500 0 1 {name=l68 lab=VSS}
 T {Grounds VBN} 260 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 620 0 0 {name=MP8 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 620 0 0 {name=MP8 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 590 0 0 {name=l69 lab=VBAT}
 C {lab_pin.sym} 220 650 0 0 {name=l70 lab=NOK}
 C {lab_pin.sym} 180 620 0 0 {name=l71 lab=EN}

@@ -24,7 +24,7 @@ C {lab_pin.sym} -780 -530 0 0 {name=l14 lab=VBAT}
 C {lab_pin.sym} -820 -500 0 0 {name=l15 lab=CALV}
 C {lab_pin.sym} -780 -470 0 0 {name=l16 lab=CALB}
 C {lab_pin.sym} -780 -500 0 1 {name=l17 lab=VBAT}
-T {CALV complement, minimum} -860 -455 0 0 0.2 0.2 {}
+T {CALV complement, logic size} -860 -455 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -800 -300 0 0 {name=MNCI l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -330 0 0 {name=l18 lab=CALB}
 C {lab_pin.sym} -820 -300 0 0 {name=l19 lab=CALV}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 120 -130 0 0 {name=l56 lab=OUTN}
 C {lab_pin.sym} 80 -100 0 0 {name=l57 lab=OUTN}
 C {lab_pin.sym} 120 -70 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 120 -100 0 1 {name=l59 lab=VSS}
-T {Diode, 0.33u fingers as gmid/sizes.txt, L 2u for a 7 MHz pole} 40 -55 0 0 0.2 0.2 {}
+T {Diode, 0.33u fingers as gmid/sizes.txt, L 2u for a 9 MHz pole} 40 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=MX1 l=2u w=0.99u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l60 lab=OUTN}
 C {lab_pin.sym} 280 -100 0 0 {name=l61 lab=OUTP}
@@ -138,7 +138,7 @@ C {lab_pin.sym} -780 270 0 0 {name=l90 lab=OUTN}
 C {lab_pin.sym} -820 300 0 0 {name=l91 lab=TRIM0}
 C {lab_pin.sym} -780 330 0 0 {name=l92 lab=U0}
 C {lab_pin.sym} -780 300 0 1 {name=l93 lab=VSS}
-T {One 0.3u finger per unit, so the latch kick is linear in the code} -860 345 0 0 0.2 0.2 {}
+T {One 0.3u switch per bit, because unit-scaled switches at L 1u slow the outputs past one decision window} -860 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 300 0 0 {name=MSP0 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 270 0 0 {name=l94 lab=OUTP}
 C {lab_pin.sym} -620 300 0 0 {name=l95 lab=TRIMB0}
@@ -162,12 +162,12 @@ C {lab_pin.sym} -330 470 0 0 {name=l108 lab=U1}
 C {lab_pin.sym} -370 500 0 0 {name=l109 lab=NB}
 C {lab_pin.sym} -330 530 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} -330 500 0 1 {name=l111 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -450 300 0 0 {name=MSN1 l=1u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -450 300 0 0 {name=MSN1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -430 270 0 0 {name=l112 lab=OUTN}
 C {lab_pin.sym} -470 300 0 0 {name=l113 lab=TRIM1}
 C {lab_pin.sym} -430 330 0 0 {name=l114 lab=U1}
 C {lab_pin.sym} -430 300 0 1 {name=l115 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -250 300 0 0 {name=MSP1 l=1u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -250 300 0 0 {name=MSP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 270 0 0 {name=l116 lab=OUTP}
 C {lab_pin.sym} -270 300 0 0 {name=l117 lab=TRIMB1}
 C {lab_pin.sym} -230 330 0 0 {name=l118 lab=U1}
@@ -190,12 +190,12 @@ C {lab_pin.sym} 20 470 0 0 {name=l130 lab=U2}
 C {lab_pin.sym} -20 500 0 0 {name=l131 lab=NB}
 C {lab_pin.sym} 20 530 0 0 {name=l132 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l133 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 300 0 0 {name=MSN2 l=1u w=1.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 300 0 0 {name=MSN2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 270 0 0 {name=l134 lab=OUTN}
 C {lab_pin.sym} -120 300 0 0 {name=l135 lab=TRIM2}
 C {lab_pin.sym} -80 330 0 0 {name=l136 lab=U2}
 C {lab_pin.sym} -80 300 0 1 {name=l137 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 300 0 0 {name=MSP2 l=1u w=1.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 300 0 0 {name=MSP2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 270 0 0 {name=l138 lab=OUTP}
 C {lab_pin.sym} 80 300 0 0 {name=l139 lab=TRIMB2}
 C {lab_pin.sym} 120 330 0 0 {name=l140 lab=U2}
@@ -218,12 +218,12 @@ C {lab_pin.sym} 370 470 0 0 {name=l152 lab=U3}
 C {lab_pin.sym} 330 500 0 0 {name=l153 lab=NB}
 C {lab_pin.sym} 370 530 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} 370 500 0 1 {name=l155 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 300 0 0 {name=MSN3 l=1u w=2.4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 300 0 0 {name=MSN3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 270 0 0 {name=l156 lab=OUTN}
 C {lab_pin.sym} 230 300 0 0 {name=l157 lab=TRIM3}
 C {lab_pin.sym} 270 330 0 0 {name=l158 lab=U3}
 C {lab_pin.sym} 270 300 0 1 {name=l159 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 300 0 0 {name=MSP3 l=1u w=2.4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 300 0 0 {name=MSP3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 270 0 0 {name=l160 lab=OUTP}
 C {lab_pin.sym} 430 300 0 0 {name=l161 lab=TRIMB3}
 C {lab_pin.sym} 470 330 0 0 {name=l162 lab=U3}
@@ -246,12 +246,12 @@ C {lab_pin.sym} 720 470 0 0 {name=l174 lab=U4}
 C {lab_pin.sym} 680 500 0 0 {name=l175 lab=NB}
 C {lab_pin.sym} 720 530 0 0 {name=l176 lab=VSS}
 C {lab_pin.sym} 720 500 0 1 {name=l177 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MSN4 l=1u w=4.8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MSN4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l178 lab=OUTN}
 C {lab_pin.sym} 580 300 0 0 {name=l179 lab=TRIM4}
 C {lab_pin.sym} 620 330 0 0 {name=l180 lab=U4}
 C {lab_pin.sym} 620 300 0 1 {name=l181 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MSP4 l=1u w=4.8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MSP4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l182 lab=OUTP}
 C {lab_pin.sym} 780 300 0 0 {name=l183 lab=TRIMB4}
 C {lab_pin.sym} 820 330 0 0 {name=l184 lab=U4}
