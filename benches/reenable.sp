@@ -24,15 +24,15 @@ vbat vbat 0 pwl(0 0 50n {vdd})
 * Enable, low for 2 us from 0.45 us after PGOOD, with 2 ns edges
 * The fixture's timer holds its value while PGOOD is low, so the second
 * timer counts the time off.
-boff 0 offtimer i = (v(timer) > 0.45 ? 1u : 0)
+boff 0 offtimer i = 0.5u * (1 + tanh((v(timer) - 0.45) / 0.01))
 coff offtimer 0 1p
 roff offtimer 0 1G
 ben en_src 0 v = {vdd} * min(1, max(0, (time - 200n) / 2n))
 + * (1 - min(1, max(0, (v(timer) - 0.45) / 2m)) * (1 - min(1, max(0, (v(offtimer) - 2) / 2m))))
 ren en_src en 50
 
-.save v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
-.tran 2n {tstop} uic
+.save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
+.tran 2n {tstop} 0 1n uic
 
 * Stop 3 us after the second PGOOD
 .control
