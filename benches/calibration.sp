@@ -1,7 +1,15 @@
-bafsc comparator calibration: offset before and after the search
+bafsc comparator calibration testbench
 
 .param vdd=3.0 vref=1.1 vrail=1.1
-.param tramp=8.5u tres=15.5u tstop=20u
+.param offset_steps=0
+.param tclk=250n tdel=100n ten=200n
+.param vstart=-24m rate_up=20m
+.param vres_start=-4m rate_res=2.5m
+.param tres_hold=0.15 tres_look=0.2 tres_ramp=3.6
+.param tramp_up={-2 * vstart / rate_up} tres_end={tres_hold + tres_ramp + 0.1}
+.param tready_due={tramp_up + 0.6} tdone_due={tramp_up + 8}
+.param twin=1.4u
+.param tstop=25u
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
@@ -15,25 +23,41 @@ bafsc comparator calibration: offset before and after the search
 .include ../netlist/sc_switch.spice
 .include ../netlist/lvlshift.spice
 .include ../spice/bafsc_logic.spice
-.option method=gear reltol=1e-4 noopiter
+
+.func high(x) {0.5 * (1 + tanh(x / 0.01))}
 
 * Cell, clock and enable
 vbat vbat 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 123n 250n)
+vclk clk_src 0 pulse(0 {vdd} {tdel} 2n 2n {tclk/2-2n} {tclk})
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 200n 0 202n {vdd})
+ven en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
 ren en_src en 50
 
-* Reference, and the comparator input from its own source. The first ramp
-* rises 50 mV across the threshold and sets READY; after the search a slow
-* ramp of -4 to +4 mV finds the residual.
+* Rail domain from its own supply
+vrail vout 0 {vrail}
+
+* Reference through its source resistance
 vrefs vref_src 0 {vref}
 rref vref_src vref 2k
-vin vin_src 0 pwl(0 {vref-25m} 0.5u {vref-25m} {tramp} {vref+25m} {tres} {vref-4m} {tres+4u} {vref+4m})
-rin vin_src vin 50
 
-* Rail domain from its own supply; the 3 uA logic estimate rides on it
-vrail vout 0 {vrail}
+* Start timers, 1 V per microsecond from BIASOK and from CAL_DONE
+* Thresholds in the bench sources are tanh steps. A hard step in a behavioural
+* source stops the transient with "timestep too small".
+btbias 0 tbias i = 0.5u * (1 + tanh((v(biasok) - {vdd/2}) / 0.05))
+ctbias tbias 0 1p
+rtbias tbias 0 1T
+btdone 0 tdone i = 0.5u * (1 + tanh((v(cal_done) - {vrail/2}) / 0.05))
+ctdone tdone 0 1p
+rtdone tdone 0 1T
+
+* Comparator input from its own source
+* From BIASOK the input rises from vstart at rate_up, which also sets READY.
+* Within 50 ns of CAL_DONE it moves to vres_start, holds for tres_hold and then
+* rises at rate_res to find the residual.
+bvin vin_src 0 v = {vref}
++ + (1 - min(v(tdone) / 0.05, 1)) * ({vstart} + {rate_up} * min(v(tbias), {tramp_up}))
++ + min(v(tdone) / 0.05, 1) * ({vres_start} + {rate_res} * min(max(v(tdone) - {tres_hold}, 0), {tres_ramp}))
+rin vin_src vin 50
 
 * Comparator, control and logic as in the macro
 xbias vbat 0 en vbp biasok bias
@@ -45,39 +69,140 @@ xls vbat 0 vout en ready clk dec bleed_r cal_r trim_r4 trim_r3 trim_r2 trim_r1 t
 xcal vout 0 clk_r rstn_r dec_r cal_r trim_r4 trim_r3 trim_r2 trim_r1 trim_r0 bleed_r cal_done pgood
 + bafsc_logic
 
-* Switch gates as the clock generator's load; the stage works into its own capacitor
+* Switch gates as the clock generator's load
 xsw vbat 0 vsw g1 g2 g3 g4 sc_switch
 csw vsw 0 4.7n
 rsw vsw 0 5.5k
 
-.save v(dec) v(vin) v(vref) v(ready) v(calv) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-.tran 5n {tstop}
+* Bench offset of offset_steps trim steps
+* An offset on VIN would be invisible to the search, because CALV ties the
+* preamplifier input to VREF. The offset is a current taken from OUTP instead,
+* two DAC units per step. The unit is a copy of the LSB sink, with its drain
+* held at the LSB sink's own drain voltage so that the copy matches it.
+emunit unit_src 0 xpre.u0 0 1
+vmunit unit_src unit 0
+xmunit unit xpre.nb 0 0 sg13_hv_nmos w=0.5u l=7.6u ng=1 m=1
+foffset outp 0 vmunit {2 * offset_steps}
+
+* Trim DAC copy for the step and the range
+* The copy has its own mismatch draw. A slow servo holds its output difference at
+* zero, so its input settles on the trip point of each forced code (16, 15, 0 and
+* 31, one window each).
+xbias_dc vbat 0 vbat vbp_dc biasok_dc bias
+vref_dc vref_dc 0 {vref}
+vcal_dc calv_dc 0 0
+vt4_dc t4_dc 0 pwl(0 {vdd} {twin} {vdd} {twin+2n} 0 {3*twin} 0 {3*twin+2n} {vdd})
+vt3_dc t3_dc 0 pwl(0 0 {twin} 0 {twin+2n} {vdd} {2*twin} {vdd} {2*twin+2n} 0 {3*twin} 0 {3*twin+2n} {vdd})
+vt2_dc t2_dc 0 pwl(0 0 {twin} 0 {twin+2n} {vdd} {2*twin} {vdd} {2*twin+2n} 0 {3*twin} 0 {3*twin+2n} {vdd})
+vt1_dc t1_dc 0 pwl(0 0 {twin} 0 {twin+2n} {vdd} {2*twin} {vdd} {2*twin+2n} 0 {3*twin} 0 {3*twin+2n} {vdd})
+vt0_dc t0_dc 0 pwl(0 0 {twin} 0 {twin+2n} {vdd} {2*twin} {vdd} {2*twin+2n} 0 {3*twin} 0 {3*twin+2n} {vdd})
+xpre_dc vbat 0 vin_dc vref_dc calv_dc t4_dc t3_dc t2_dc t1_dc t0_dc vbp_dc outp_dc outn_dc preamp
+
+* Servo with a loop time constant near 100 ns, slow against the preamplifier
+bservo 0 servo i = -0.7u * (v(outp_dc) - v(outn_dc))
+cservo servo 0 1p
+rservo servo 0 1G
+bvin_dc vin_dc 0 v = {vref} + max(min(v(servo), 0.08), -0.08)
+
+* Count time spent above on the slow ramp
+btabove 0 tabove i = 1u * high(v(tdone) - {tres_look}) * high({vdd/2} - v(dec))
+ctabove tabove 0 1p
+rtabove tabove 0 1T
+
+* Stop after 0.2 us above on the slow ramp, at its end, or when READY or CAL_DONE is overdue
+* Braces in a B source are pasted in as text, so each holds a single parameter.
+bhalt halt 0 v = high(v(tabove) - 0.2) + high(v(tdone) - {tres_end})
++ + high(v(tbias) - {tready_due}) * high({vdd/2} - v(ready))
++ + high(v(tbias) - {tdone_due}) * high({vrail/2} - v(cal_done))
+
+.save v(dec) v(vin) v(vref) v(biasok) v(ready) v(cal_done) v(halt)
++ v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vin_dc)
 
 .csparam vddc={vdd}
-.csparam tresc={tres}
+.csparam vrailc={vrail}
+.csparam stepsc={offset_steps}
+.csparam tclkc={tclk}
+.csparam tdelc={tdel}
+.csparam tenc={ten}
+.csparam twinc={twin}
+.csparam tlookc={tres_look}
+.csparam tstopc={tstop}
 
 .control
-run
 let half = vddc / 2
-meas tran t_ready when v(ready)=$&half rise=1
-meas tran t_cal_done when v(cal_done)=0.55 rise=1
-meas tran t_flip_before when v(dec)=$&half fall=1 td=0.5u
-meas tran vin_before find v(vin) at=$&t_flip_before
-meas tran vref_before find v(vref) at=$&t_flip_before
-meas tran t_flip_after when v(dec)=$&half fall=1 td=$&tresc
-meas tran vin_after find v(vin) at=$&t_flip_after
-meas tran vref_after find v(vref) at=$&t_flip_after
-meas tran code4 find v(trim4) at=$&tresc
-meas tran code3 find v(trim3) at=$&tresc
-meas tran code2 find v(trim2) at=$&tresc
-meas tran code1 find v(trim1) at=$&tresc
-meas tran code0 find v(trim0) at=$&tresc
-let offset_before_mv = (vin_before - vref_before) * 1000
-let residual_mv = (vin_after - vref_after) * 1000
+let railhalf = vrailc / 2
+let tdec = tclkc / 2
+let tfirst = tdelc + 1n
+
+* Run until the residual is found
+* The 1 ns step limit avoids a stop with "timestep too small" at the end of EVAL,
+* seen only with the XSPICE bridges in the deck.
+stop when v(halt) gt 0.5
+tran 5n $&tstopc 0 1n
+let t_end = time[length(time) - 1]
+echo stopped at $&t_end
+
+* Read the copy's trip points at the end of each window
+let t_code16 = twinc - 10n
+let t_code15 = 2 * twinc - 10n
+let t_code0 = 3 * twinc - 10n
+let t_code31 = 4 * twinc - 10n
+meas tran trip16 find v(vin_dc) at=$&t_code16
+meas tran trip15 find v(vin_dc) at=$&t_code15
+meas tran trip0 find v(vin_dc) at=$&t_code0
+meas tran trip31 find v(vin_dc) at=$&t_code31
+
+* Find the first decision above on the rising ramp
+meas tran t_biasok when v(biasok)=half rise=1
+meas tran t_ready when v(ready)=half rise=1
+let t_look = t_ready - 2 * tdec
+meas tran t_flip_before when v(dec)=half fall=1 td=$&t_look
+let t_edge = tfirst + tdec * floor((t_flip_before - tfirst) / tdec)
+let t_prev = t_edge - tdec
+if t_prev < t_biasok
+  echo Error: the offset lies below the start of the rising ramp
+end
+meas tran vin_hi find v(vin) at=$&t_edge
+meas tran vin_lo find v(vin) at=$&t_prev
+meas tran vref_before find v(vref) at=$&t_edge
+
+* Find the first decision above on the slow ramp
+meas tran t_cal_done when v(cal_done)=railhalf rise=1
+let t_res = t_cal_done + tlookc * 1u
+meas tran dec_start find v(dec) at=$&t_res
+if dec_start < half
+  echo Error: the residual lies below the start of the slow ramp
+end
+meas tran t_flip_after when v(dec)=half fall=1 td=$&t_res
+let t_edge_res = tfirst + tdec * floor((t_flip_after - tfirst) / tdec)
+let t_prev_res = t_edge_res - tdec
+meas tran vin_res_hi find v(vin) at=$&t_edge_res
+meas tran vin_res_lo find v(vin) at=$&t_prev_res
+meas tran vref_after find v(vref) at=$&t_edge_res
+
+* Read the final code as the preamplifier sees it
+meas tran bit4 find v(trim4) at=$&t_flip_after
+meas tran bit3 find v(trim3) at=$&t_flip_after
+meas tran bit2 find v(trim2) at=$&t_flip_after
+meas tran bit1 find v(trim1) at=$&t_flip_after
+meas tran bit0 find v(trim0) at=$&t_flip_after
+
+* Report
+let offset_before_mv = ((vin_hi + vin_lo) / 2 - vref_before) * 1e3
+let residual_mv = ((vin_res_hi + vin_res_lo) / 2 - vref_after) * 1e3
 let offset_after_mv = abs(residual_mv)
-let trim_code = 16 * (code4 > half) + 8 * (code3 > half) + 4 * (code2 > half) + 2 * (code1 > half) + (code0 > half)
-let t_ready_us = t_ready * 1e6
-let t_cal_done_us = t_cal_done * 1e6
+let trim_code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
+let t_ready_us = (t_ready - tenc) * 1e6
+let t_cal_done_us = (t_cal_done - tenc) * 1e6
+let trim_step_mv = (trip15 - trip16) * 1e3
+let trim_step_avg_mv = (trip0 - trip31) / 31 * 1e3
+let trim_low_mv = (trip31 - (trip15 + trip16) / 2) * 1e3
+let trim_high_mv = (trip0 - (trip15 + trip16) / 2) * 1e3
+let residual_steps = residual_mv / trim_step_mv
+let offset_after_steps = abs(residual_steps)
+let offset_steps = stepsc
 print offset_before_mv residual_mv offset_after_mv trim_code t_ready_us t_cal_done_us
+print trim_step_mv trim_step_avg_mv trim_low_mv trim_high_mv
+print residual_steps offset_after_steps offset_steps
 .endc
 .end

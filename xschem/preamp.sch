@@ -269,24 +269,24 @@ C {lab_pin.sym} 720 900 0 1 {name=l193 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 850 550 0 0 {name=CU4 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 850 520 0 0 {name=l194 lab=U4}
 C {lab_pin.sym} 850 580 0 0 {name=l195 lab=VSS}
-T {Fixed unit, to VBAT during calibration} 1100 100 0 0 0.3 0.3 {}
+T {Fixed unit, on OUTP only during calibration} 1100 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MUF l=7.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 470 0 0 {name=l196 lab=UF}
 C {lab_pin.sym} 1080 500 0 0 {name=l197 lab=NB}
 C {lab_pin.sym} 1120 530 0 0 {name=l198 lab=VSS}
 C {lab_pin.sym} 1120 500 0 1 {name=l199 lab=VSS}
-T {Fixed unit on OUTP, centres code 10000} 1040 545 0 0 0.2 0.2 {}
+T {Half an LSB step toward below while searching} 1040 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=MSFP l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l200 lab=OUTP}
-C {lab_pin.sym} 980 300 0 0 {name=l201 lab=CALB}
+C {lab_pin.sym} 980 300 0 0 {name=l201 lab=CALV}
 C {lab_pin.sym} 1020 330 0 0 {name=l202 lab=UF}
 C {lab_pin.sym} 1020 300 0 1 {name=l203 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MSFV l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l204 lab=VBAT}
-C {lab_pin.sym} 1180 300 0 0 {name=l205 lab=CALV}
+C {lab_pin.sym} 1180 300 0 0 {name=l205 lab=CALB}
 C {lab_pin.sym} 1220 330 0 0 {name=l206 lab=UF}
 C {lab_pin.sym} 1220 300 0 1 {name=l207 lab=VSS}
-T {To VBAT while CALV is high, half a step toward above} 1140 345 0 0 0.2 0.2 {}
+T {To VBAT in regulation, so the search rounds to the nearest code} 1140 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1250 550 0 0 {name=CUF model=cparasitic C=0.25f spiceprefix=X}
 C {lab_pin.sym} 1250 520 0 0 {name=l208 lab=UF}
 C {lab_pin.sym} 1250 580 0 0 {name=l209 lab=VSS}
