@@ -26,9 +26,11 @@ test: setup all
 	done; exit $$status
 
 # Run the converter at typical and plot its start-up
-CONVERTER_RUN := build/converter/spec/converter/tt_vdd_3.0
+# signoff sim exits non-zero here, because rows of other loads (controller_current
+# at no load) get no value from this run. The plot fails if the run left no data.
+CONVERTER_RUN := build/converter/spec/converter/tt_iload_0.0002_vdd_3.0
 converter: setup all
-	signoff sim signoff/bafsc.toml converter --corner tt --samples 0 --at vdd=3.0 --out build/converter
+	-signoff sim signoff/bafsc.toml converter --corner tt --samples 0 --at vdd=3.0 --at iload=200e-6 --out build/converter
 	$(PYTHON) benches/plot_startup.py $(CONVERTER_RUN)/converter.dat doc/startup.png
 
 # Netlist the leaf schematics into build/, then copy them over the committed ones

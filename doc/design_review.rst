@@ -26,8 +26,8 @@ the pending list (signoff/pending).
        Step 1.4, 1.7 and 2.0 mV at ss_cold, tt and ff_hot, range at least
        +/-22 mV at ss_cold.
      - Calibration bench, 10 seeds at every corner, printing the step, both
-       range ends and the residual, and one case with a bench offset just past
-       a code boundary.
+       range ends and the residual (row offset_after). Bench offsets of 0.55
+       and 1.45 steps at ff_hot (row offset_after_boundary).
    * - DR2
      - serious
      - At tt, 3.0 V and no load a transfer comes every 35 us or more, so an
@@ -119,15 +119,20 @@ the pending list (signoff/pending).
        until the first valid "below" decision, then removes it and asserts
        PGOOD.
      - Converter start-up at 3.2 V with a 2 uA load at ss_cold and ff_hot
-       (row startup_light_load).
+       (rows startup_light_load and pgood_rail_light_load), and at ss_cold
+       with a bench offset of 9 trim steps, about +12 mV (rows
+       startup_light_load_offset and pgood_rail_light_load_offset).
    * - SR2
      - serious
      - A search that keeps each bit whose trial has not passed the zero
        leaves 0 to 1 step of residual, of one sign. A half-step unit present
        in search and regulation alike only moves the codes.
-     - The half-step unit acts only while CALV is high, with the polarity that
-       makes the search round to the nearest code.
-     - Calibration bench case with the offset just past a code boundary.
+     - The half-step unit is on OUTP only while CALV is high, which moves
+       the search's trip point half a step toward "below", so the search
+       rounds to the nearest code. With the DNL of 0.3 step at tt the
+       residual is at most 0.8 step, 1.7 mV at ff_hot.
+     - Row offset_after_boundary, bench offsets of 0.55 and 1.45 steps at
+       ff_hot, where a search that rounds down leaves up to 1.5 steps.
    * - SR3
      - serious
      - With the cell ramping and EN high, a reference that is still at 0.2 V

@@ -72,8 +72,73 @@ outputs reset, so a weak input repeated the previous decision. Both latch
 outputs now reset to the same state every cycle. The kick of the latch input
 pair on the preamplifier depended on the trim code, because the DAC units
 used different finger counts. Every DAC unit is now one finger, so the kick is
-linear in the code. The preamplifier output settled to 0.7 mV of residual
-before the next edge, which is inside the offset budget.
+linear in the code.
+
+Preamplifier settling and latch current at L 1 um
+-------------------------------------------------
+
+After the move to L 1 um the DAC's steering switches, one finger per unit
+(16 for the MSB), carried about half of the preamplifier's output capacitance.
+The output pole fell to 6 MHz, and a step from 20 mV to -1 mV left 2.0 mV at
+the next edge at tt (4 to 6 mV at ss_cold), so the next decision was wrong.
+Each bit now has one 0.3 um switch. The pole is 9.1 MHz and the residual 0.51
+mV at ss_cold (comparator bench). The cost is DAC linearity: DNL 0.30 LSB at
+tt against 0.08 before, still monotonic. The latch, with W and L both doubled,
+drew 2.18 uA at tt against its 1 uA budget. It was resized to 1.11 uA, with a
+decision time of 7.4 ns at 1 mV at ss_cold against 10 ns.
+
+Comparator bench started balanced
+---------------------------------
+
+The first bisection trial of the comparator bench sat exactly on the balanced
+point, and the operating point left the SR latch balanced too. The run stopped
+with "timestep too small" and the decision-time measure failed. The bench now
+sets the SR latch with .ic and keeps its bounds 0.1 mV off the centre.
+
+Noise analysis under KLU
+------------------------
+
+ngspice stops .noise when KLU is on, and the sign-off turns KLU on for every
+deck. The noise deck selects the Sparse solver itself. A run without KLU gave
+the same figure to six digits at every corner.
+
+Converter stops at the end of EVAL
+----------------------------------
+
+Whole-converter runs with the gear method stopped with "timestep too small"
+about 30 ns after a clock edge, where the delayed clock ends EVAL. Newton
+failed 1414 times at the last time point and ngspice recorded no node. The
+stop moved with the tolerances and the bridge delays (1.0, 1.8, 5.8, 6.3 or
+10.1 us) and came at every load, so it is numerical. A shunt of 1e12 ohm on
+every node and a larger gmin did not remove it.
+
+The trapezoidal method alone ran the typical case through, but still stopped
+at 2 uA and 3.2 V at ss_cold (4.5 us, at an EVAL edge during calibration),
+at 200 uA and 3.2 V at ff_hot (20.7 us) and in the re-enable deck at ff_hot
+(18.4 us). With loose local-error control (reltol 1e-3, trtol 7) one time step
+of about 1.4 ns could take a whole EVAL edge, and the coupling then pushed the
+floating stack nodes of the NOR gates, the edge detector and the latch 0.2 to
+0.3 V past the rails. The kit's PSP models add gate, bulk and junction
+resistor nodes to every device (3941 equations here), so such a step leaves
+Newton far from the answer.
+
+Every converter deck now limits the time step to 1 ns, and runs with
+method=trap. The four failing cases and the typical case all run through,
+in 6 to 9 minutes each with ten runs sharing eight cores. At tt, trap with and without the 1 ns limit
+and gear with it agree on the start-up time within 0.1 ns, on the rail error
+within 0.9 mV (3.1 to 3.9 mV) and on the efficiency within 0.3 points. The
+1e12 ohm shunt stays and draws 1 pA per volt.
+
+Half step of the wrong sign
+---------------------------
+
+The fixed half-step unit was taken off OUTP while CALV was high, which moved
+the trip point half a step toward "above" during the search. The search keeps
+each bit while the majority says "below", so it ends on the highest code that
+still reads "below", and the residual in regulation was 0.5 to 1.5 steps of
+one sign (2.65 mV, 1.4 steps, at tt in the calibration bench). The unit now
+sits on OUTP only while CALV is high, so the search trip is half a step toward
+"below" and the residual lies within half a step of zero, plus DNL.
 
 Logic bridge and bleed
 ----------------------
