@@ -23,7 +23,7 @@ vbat vbat 0 pwl(0 0 200n 0 {200n + tramp} {vdd})
 ren vbat en 50
 
 .save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
-.tran 2n {tstop} 0 1n uic
+.tran 2n {tstop} 0 0.5n uic
 
 * Stop 3 us after PGOOD
 .control

@@ -34,7 +34,7 @@ ven en_src 0 pwl(0 0 200n 0 202n {vdd})
 ren en_src en 50
 
 .save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
-.tran 2n {tstop} 0 1n uic
+.tran 2n {tstop} 0 0.5n uic
 
 * Stop 9.2 us after PGOOD: 3 us of settling, a 6 us window and a margin
 .control

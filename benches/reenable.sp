@@ -32,7 +32,7 @@ ben en_src 0 v = {vdd} * min(1, max(0, (time - 200n) / 2n))
 ren en_src en 50
 
 .save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
-.tran 2n {tstop} 0 1n uic
+.tran 2n {tstop} 0 0.5n uic
 
 * Stop 3 us after the second PGOOD
 .control

@@ -122,12 +122,19 @@ floating stack nodes of the NOR gates, the edge detector and the latch 0.2 to
 resistor nodes to every device (3941 equations here), so such a step leaves
 Newton far from the answer.
 
-Every converter deck now limits the time step to 1 ns, and runs with
-method=trap. The four failing cases and the typical case all run through,
-in 6 to 9 minutes each with ten runs sharing eight cores. At tt, trap with and without the 1 ns limit
-and gear with it agree on the start-up time within 0.1 ns, on the rail error
-within 0.9 mV (3.1 to 3.9 mV) and on the efficiency within 0.3 points. The
-1e12 ohm shunt stays and draws 1 pA per volt.
+A 1 ns limit on the time step, with method=trap, ran the four failing cases
+and the typical case through, in 6 to 9 minutes each with ten runs sharing
+eight cores. In the first whole sign-off run with that limit, 2 of the 32
+converter runs still stopped, both at tt (2.6 V seed 1 at 7.99 us, 3.2 V
+seed 4 at 8.86 us), 7 to 10 ns after a clock edge during calibration, where
+the latch decides on nearly balanced inputs. Both ran through with gear and
+a 1 ns limit, and with trap and a 0.5 ns limit, and the two agree within
+0.1 mV on the rail error, 1.4 mV on the ripple and 0.05 points on the
+efficiency. Every converter
+deck now limits the step to 0.5 ns and runs with method=trap. At tt, trap
+and gear agree on the start-up time within 0.1 ns, on the rail error within
+0.9 mV and on the efficiency within 0.3 points. The 1e12 ohm shunt stays and
+draws 1 pA per volt.
 
 Half step of the wrong sign
 ---------------------------
