@@ -26,7 +26,7 @@ bafsc converter from enable, whole macro in transistors, logic through d_cosim
 emunit unit_src 0 xdut.xpre.u0 0 1
 vmunit unit_src unit 0
 xmunit unit xdut.xpre.nb 0 0 sg13_hv_nmos w=0.5u l=7.6u ng=1 m=1
-foffset xdut.xpre.outp 0 vmunit {2 * offset_steps}
+foffset xdut.outp 0 vmunit {2 * offset_steps}
 
 * Cell and enable
 vbat vbat 0 pwl(0 0 50n {vdd})

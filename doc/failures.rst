@@ -155,3 +155,14 @@ input between them, which read as two rising edges on one clock edge. Both
 thresholds are now 0.55 V. The bleed device was sized for 200 uA at tt at L
 0.45 um and gave 163 uA at L 1 um. It is now 16 um wide (200 uA at tt, 143 uA
 at ss_cold, 258 uA at ff_hot, from a DC run of the device alone).
+
+Converter bench offset on a floating node
+-----------------------------------------
+
+The first light-load runs with a bench offset of 9 trim steps gave the same
+figures as the runs without it, to five digits. The offset current was tied to
+xdut.xpre.outp, but OUTP is a port of the preamplifier, so its node in the
+macro is xdut.outp, and ngspice made a new floating node of the other name.
+The source now feeds xdut.outp. With the offset acting, the rail reaches
+1.141 V before calibration at ss_cold, 3.2 V and 2 uA (1.121 V without it),
+and the bleed brings it to within 1.0 mV of VREF when PGOOD rises.
