@@ -132,7 +132,9 @@ the pending list (signoff/pending).
        rounds to the nearest code. With the DNL of 0.3 step at tt the
        residual is at most 0.8 step, 1.7 mV at ff_hot.
      - Row offset_after_boundary, bench offsets of 0.55 and 1.45 steps at
-       ff_hot, where a search that rounds down leaves up to 1.5 steps.
+       ff_hot. With the design's own offset of -1.0 mV at code 10000 both
+       land near the middle of a code, so a case at a rounding boundary is
+       not built yet.
    * - SR3
      - serious
      - With the cell ramping and EN high, a reference that is still at 0.2 V
