@@ -4,15 +4,24 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cpu_post  # noqa: E402
 import waveform as wf  # noqa: E402
 
-NAMES = ["vbat", "vout", "ibat", "pgood", "en", "clk", "vref", "g2", "cb", "calv", "isense", "iload"]
-SETTLE = 3e-6
-WINDOW = 6e-6
+NAMES = ["vbat", "vout", "ibat", "pgood", "en", "clk", "vref", "g2", "g4", "cb", "calv", "isense", "iload", "vcap"]
+SETTLE = 1e-6
+CYCLE_SPAN = 5e-6
+COUT = 4.7e-9
 WITHIN = 0.022
 AVERAGE_SPAN = 1e-6
 QUIET_CYCLES = 8
+NO_LOAD = 1e-6
+
+# At 2 uA a whole transfer cycle lasts 40 to 50 us, longer than the run, so whole-cycle
+# figures are taken only above this load.
+CYCLE_LOAD = 20e-6
 
 
 def figures(wave):
@@ -36,25 +45,18 @@ def figures(wave):
     found.append(("pgood_rail_err_mv", abs(at_pgood - vref) * 1e3))
     found.append(("fires_cal_to_pgood", wf.crossings(time, wave["g2"], half, t_cal_end, t_pgood)))
 
-    # Regulation window
-    start = t_pgood + SETTLE
-    stop = start + WINDOW
-    load = wf.mean(time, wave["iload"], start, stop)
-    found.append(("rail_err_mv", abs(wf.mean(time, vout, start, stop) - vref) * 1e3))
-    found.append(("ripple_mv", wf.peak_to_peak(time, vout, start, stop) * 1e3))
+    # Released load
+    load = wf.mean(time, wave["iload"], t_pgood + SETTLE, time[-1])
     found.append(("iload_ua", load * 1e6))
-    p_in = wf.mean(time, -wave["vbat"] * wave["ibat"], start, stop)
-    if load > 1e-6:
-        p_out = wf.mean(time, vout * wave["iload"], start, stop)
-        found.append(("eff_pct", 100 * p_out / p_in))
-    found.append(("transfers_per_us", wf.crossings(time, wave["g2"], half, start, stop) / (stop - start) * 1e-6))
+    if load > CYCLE_LOAD:
+        found += cycle_figures(wave, half, vref, t_pgood + SETTLE)
 
     # Limits seen over the whole run
     found.append(("cb_min_v", wf.extreme(time, wave["cb"], t_en, time[-1], "min")))
     found.append(("vout_max_v", wf.extreme(time, vout, t_en, time[-1], "max")))
 
     # Controller current at no load, over whole clock cycles with no transfer
-    if load <= 1e-6:
+    if load <= NO_LOAD:
         quiet_start, quiet_stop = wf.clock_window(time, wave["clk"], half, t_pgood + 1e-6, QUIET_CYCLES)
         transfers = wf.crossings(time, wave["g2"], half, quiet_start, quiet_stop)
         found.append(("transfers_in_window", transfers))
@@ -62,6 +64,44 @@ def figures(wave):
         found.append(("i_ctl_ua", current))
         found.append(("i_rail_pin_ua", -wf.mean(time, wave["isense"], quiet_start, quiet_stop) * 1e6))
     return found
+
+
+def cycle_figures(wave, half, vref, after):
+    """Regulation figures over whole transfer cycles, from a series-state start to a later one."""
+    time, vout = wave["time"], wave["vout"]
+    start, stop = wf.cycle_window(time, wave["g2"], half, after, CYCLE_SPAN)
+
+    # List the transfers and check that the states alternate
+    series = wf.edges(time, wave["g2"], half, "rise")
+    parallel = wf.edges(time, wave["g4"], half, "rise")
+    cycles = int(np.count_nonzero((series >= start) & (series < stop)))
+    inside = parallel[(parallel > start) & (parallel < stop)]
+    if inside.size != cycles or np.any(np.diff(np.searchsorted(series, inside)) != 1):
+        raise wf.MeasureError(f"{inside.size} parallel-state starts in {cycles} cycles: the states do not alternate")
+    transfers = np.sort(np.concatenate((series, parallel)))
+    closed = transfers[(transfers >= start) & (transfers <= stop)]
+    counted = closed[:-1]
+
+    # Time each transfer against the clock edge that fired it
+    clock_edges = wf.edges(time, wave["clk"], half, "either")
+    turn_on = wf.turn_on(clock_edges, counted)
+    next_edge = wf.at_next_edge(time, vout, clock_edges, counted)
+
+    efficiency = wf.efficiency(time, wave["vbat"], -wave["ibat"], vout, wave["iload"], wave["vcap"], COUT,
+                               start, stop)
+    low = wf.troughs(time, vout, closed)
+    return [
+        ("eff_pct", 100 * efficiency),
+        ("rail_err_mv", abs(wf.mean(time, vout, start, stop) - vref) * 1e3),
+        ("ripple_mv", wf.peak_to_peak(time, vout, start, stop) * 1e3),
+        ("trough_spread_mv", (low.max() - low.min()) * 1e3),
+        ("turn_on_ns", turn_on * 1e9),
+        ("rail_next_edge_mv", (next_edge.min() - vref) * 1e3),
+        ("back_to_back", wf.back_to_back(clock_edges, transfers, start, stop)),
+        ("transfers_per_us", counted.size / (stop - start) * 1e-6),
+        ("cycles", cycles),
+        ("window_us", (stop - start) * 1e6),
+    ]
 
 
 def reenable_figures(wave):
@@ -103,8 +143,22 @@ def cellramp_figures(wave):
     ]
 
 
+def forced_figures(wave):
+    """Figures of a run that starts with the cell up and READY, CALV and BIASOK high."""
+    time, vout = wave["time"], wave["vout"]
+    t_pgood = wf.crossing(time, wave["pgood"], 0.55, "rise")
+    vref = wf.mean(time, wave["vref"], time[0], time[-1])
+    at_pgood = wf.mean(time, vout, t_pgood - 0.25e-6, t_pgood)
+    return [
+        ("t_pgood_us", (t_pgood - time[0]) * 1e6),
+        ("vout_max_v", wf.extreme(time, vout, time[0], time[-1], "max")),
+        ("pgood_rail_err_mv", abs(at_pgood - vref) * 1e3),
+        ("cb_min_v", wf.extreme(time, wave["cb"], time[0], time[-1], "min")),
+    ]
+
+
 CASES = {"startup": ("converter.dat", figures), "reenable": ("reenable.dat", reenable_figures),
-         "cellramp": ("cellramp.dat", cellramp_figures)}
+         "cellramp": ("cellramp.dat", cellramp_figures), "forced": ("forced.dat", forced_figures)}
 
 
 def main():
@@ -121,9 +175,11 @@ def main():
     try:
         wave = wf.read_wrdata(folder / data, NAMES)
         found = measure(wave)
-    except wf.MeasureError as error:
+        seconds, points = cpu_post.figures(folder / "run.log")
+    except (wf.MeasureError, cpu_post.LogError) as error:
         print(f"converter_post: {error}")
         return 1
+    found += [("cpu_s", seconds), ("tran_points", points)]
     for name, value in found:
         print(f"{name} = {value:.6g}")
     return 0

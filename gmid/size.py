@@ -17,6 +17,7 @@ VT = BOLTZMANN * T_NOMINAL / CHARGE
 
 # Targets
 GAIN_MIN = 10.0
+SETTLE_TAUS = 5
 OFFSET_SIGMA_MAX = 4e-3
 NOISE_MAX = 0.3e-3
 TRIM_STEP = 1.7e-3
@@ -51,10 +52,15 @@ TAIL_UNITS = 16
 DAC_REFERENCE_UNITS = 1
 DAC_DIVIDE = 8
 DAC_UNITS = 32
-LOAD_DIODE_FINGERS = 5
+LOAD_DIODE_FINGERS = 4
 LOAD_CROSS_FINGERS = 3
 LOAD_RATIO = LOAD_CROSS_FINGERS / LOAD_DIODE_FINGERS
 LEAKER = 0.25e-6
+
+# Preamplifier loads, longest length first. The tables stop at L 1 and 4 um, so L 2 um is
+# scaled from the 4 um table. gm/ID 9.9 is where the 0.33 um fingers at L 2 um sit.
+LOAD_LENGTHS = (4.0, 2.0)
+LOAD_GM_ID = 9.9
 
 # Kit model facts at tt that the tables do not hold. VGS of sg13_hv_nmos at L 1 um
 # in weak inversion rises by 0.30 V per volt of VSB near VSB = 0.1 V, and falls by
@@ -126,6 +132,25 @@ def at_density(table, density):
     return {name: float(np.interp(math.log(density), logs, column)) for name, column in table.items()}
 
 
+def at_length(tables, kind, length, gm_id):
+    """Return the operating point at gm_id for a length, from its table or from the next longer one.
+
+    Between two long lengths at fixed gm/ID, ID/W scales as 1/L, fT as 1/L^2 and gm*ro as L,
+    so a length between the tables is scaled from the longer one.
+    """
+    if (kind, length) in tables:
+        return at_gm_id(tables[(kind, length)], gm_id)
+    longer = sorted(tabled for tabled_kind, tabled in tables if tabled_kind == kind and tabled > length)
+    if not longer:
+        raise SizingError(f"no {kind} table at L {length} um or longer")
+    point = at_gm_id(tables[(kind, longer[0])], gm_id)
+    scale = longer[0] / length
+    point["id_w_ua_per_um"] *= scale
+    point["ft_hz"] *= scale ** 2
+    point["gm_ro"] /= scale
+    return point
+
+
 def vth_sigma(kind, width, length):
     return MISMATCH[kind]["vth"] / math.sqrt(width * length)
 
@@ -166,21 +191,33 @@ def size_preamp(tables, unit, devices):
     report(f"  input pair gm/ID {pair_gm_id:.1f}, gm {gm_in * 1e6:.1f} uS, W {pair_width} um")
 
     # Split the load between diode and cross-coupled pair for the gain
-    load_gm_id = 8.0
-    load_length = 4.0
-    load = at_gm_id(tables[("nmos", load_length)], load_gm_id)
     sink_mid = DAC_UNITS / 2 * unit_current
     load_current = side - sink_mid
     diode_current = load_current / (1 + LOAD_RATIO)
     cross_current = load_current - diode_current
-    gm_diode = load_gm_id * diode_current
-    gm_cross = load_gm_id * cross_current
-    gds_total = (gm_in / pair["gm_ro"] + (gm_diode + gm_cross) / load["gm_ro"])
-    gain = gm_in / (gm_diode - gm_cross + gds_total)
+    gm_diode = LOAD_GM_ID * diode_current
+    gm_cross = LOAD_GM_ID * cross_current
+
+    # Take the longest load whose outputs settle within one decision window
+    # Each output carries the gates of one diode and one cross-coupled device.
+    for load_length in LOAD_LENGTHS:
+        load = at_length(tables, "nmos", load_length, LOAD_GM_ID)
+        gds_total = gm_in / pair["gm_ro"] + (gm_diode + gm_cross) / load["gm_ro"]
+        gain = gm_in / (gm_diode - gm_cross + gds_total)
+        load_gates = (gm_diode + gm_cross) / (2 * math.pi * load["ft_hz"])
+        settle = gain * (OUTPUT_LOAD + load_gates) / gm_in
+        report(f"  loads at L {load_length} um: gates {load_gates * 1e15:.0f} fF, output tau {settle * 1e9:.1f} ns")
+        if SETTLE_TAUS * settle <= DECISION_WINDOW:
+            break
+    else:
+        raise SizingError(f"preamplifier settles in {SETTLE_TAUS * settle * 1e9:.0f} ns at every load length, "
+                          f"window {DECISION_WINDOW * 1e9:.0f} ns")
+    pole = 1 / (2 * math.pi * settle)
     load_finger = snap(diode_current / load["id_w_ua_per_um"] * 1e6 / LOAD_DIODE_FINGERS, 0.01)
     diode_width = load_finger * LOAD_DIODE_FINGERS
     cross_width = load_finger * LOAD_CROSS_FINGERS
-    report(f"  loads gm/ID {load_gm_id}, diode {diode_current * 1e6:.2f} uA, cross {cross_current * 1e6:.2f} uA, gain {gain:.1f}")
+    report(f"  loads gm/ID {LOAD_GM_ID}, diode {diode_current * 1e6:.2f} uA, cross {cross_current * 1e6:.2f} uA, "
+           f"finger {load_finger} um, gain {gain:.1f}, output pole {pole / 1e6:.1f} MHz")
     if gain < GAIN_MIN:
         raise SizingError(f"gain {gain:.1f} below {GAIN_MIN}")
 
@@ -198,10 +235,10 @@ def size_preamp(tables, unit, devices):
                      + (MISMATCH["pmos"]["beta"] / math.sqrt(pair_width * pair_length) / pair_gm_id) ** 2)
     diode_term = 2 * (gm_diode / gm_in) ** 2 * (
         vth_sigma("nmos", diode_width, load_length) ** 2
-        + (MISMATCH["nmos"]["beta"] / math.sqrt(diode_width * load_length) / load_gm_id) ** 2)
+        + (MISMATCH["nmos"]["beta"] / math.sqrt(diode_width * load_length) / LOAD_GM_ID) ** 2)
     cross_term = 2 * (gm_cross / gm_in) ** 2 * (
         vth_sigma("nmos", cross_width, load_length) ** 2
-        + (MISMATCH["nmos"]["beta"] / math.sqrt(cross_width * load_length) / load_gm_id) ** 2)
+        + (MISMATCH["nmos"]["beta"] / math.sqrt(cross_width * load_length) / LOAD_GM_ID) ** 2)
     dac_term = (math.sqrt(DAC_UNITS) * dac_sigma * unit_current / gm_in) ** 2
     offset = math.sqrt(pair_term + diode_term + cross_term + dac_term)
     report(f"  offset sigma {offset * 1e3:.2f} mV (pair {math.sqrt(pair_term) * 1e3:.2f}, "
@@ -215,12 +252,9 @@ def size_preamp(tables, unit, devices):
     latch_bandwidth = 1 / (2 * LATCH_DECISION)
     density = 2 * 4 * BOLTZMANN * T_NOMINAL * NOISE_GAMMA / gm_in * (1 + (gm_diode + gm_cross) / gm_in)
     noise = math.sqrt(density * latch_bandwidth)
-    settle = gain * OUTPUT_LOAD / gm_in
-    report(f"  noise {noise * 1e3:.3f} mV rms over {latch_bandwidth / 1e6:.0f} MHz, output tau {settle * 1e9:.1f} ns")
+    report(f"  noise {noise * 1e3:.3f} mV rms over {latch_bandwidth / 1e6:.0f} MHz")
     if noise > NOISE_MAX:
         raise SizingError(f"noise {noise * 1e3:.3f} mV above {NOISE_MAX * 1e3} mV")
-    if 5 * settle > DECISION_WINDOW:
-        raise SizingError(f"preamplifier settles in {5 * settle * 1e9:.0f} ns, window {DECISION_WINDOW * 1e9:.0f} ns")
 
     # Check the tail headroom at ss_cold
     headroom = VBAT_SS_COLD - VIN_COMMON_MODE - (pair["vgs_v"] + VSG_SS_COLD_ALLOWANCE)
@@ -238,9 +272,10 @@ def size_preamp(tables, unit, devices):
         ("preamp", "input_pair", pair_width, pair_length, pair_fingers, pair_gm_id,
          f"PMOS pair, 2 uA each, step {TRIM_STEP * 1e3:.1f} mV, range +/-{trim_range * 1e3:.1f} mV, "
          f"offset sigma {offset * 1e3:.2f} mV, noise {noise * 1e3:.2f} mV rms, VSG {pair['vgs_v']:.2f} V"),
-        ("preamp", "load_diode", diode_width, load_length, LOAD_DIODE_FINGERS, load_gm_id,
-         f"NMOS diode, {diode_current * 1e6:.2f} uA at mid-code, gain {gain:.1f}"),
-        ("preamp", "load_cross", cross_width, load_length, LOAD_CROSS_FINGERS, load_gm_id,
+        ("preamp", "load_diode", diode_width, load_length, LOAD_DIODE_FINGERS, LOAD_GM_ID,
+         f"NMOS diode, {diode_current * 1e6:.2f} uA at mid-code, gain {gain:.1f}, "
+         f"L for a {pole / 1e6:.1f} MHz output pole with the loads' gates"),
+        ("preamp", "load_cross", cross_width, load_length, LOAD_CROSS_FINGERS, LOAD_GM_ID,
          f"NMOS cross-coupled, {LOAD_CROSS_FINGERS} of {LOAD_DIODE_FINGERS} diode fingers, {cross_current * 1e6:.2f} uA"),
         ("preamp", "tail", snap(unit["width"] * TAIL_UNITS), unit["length"], TAIL_UNITS, unit["gm_id"],
          f"PMOS from VBP, {TAIL_UNITS} bias units, {TAIL * 1e6:.1f} uA, headroom {headroom * 1e3:.0f} mV at ss_cold"),

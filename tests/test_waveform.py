@@ -9,8 +9,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 import converter_post  # noqa: E402
+import pfm_trace as pfm  # noqa: E402
 import waveform as wf  # noqa: E402
+
+FIRST_AFTER_PGOOD = int((pfm.PGOOD - pfm.FIRST_EDGE) / pfm.HALF_PERIOD) + 1
 
 
 def write_wrdata(path, time, columns):
@@ -107,35 +111,29 @@ def test_read_wrdata_rejects_bad_files(tmp_path):
         wf.read_wrdata(good, ["a"])
 
 
-def converter_wave(load, rail_offset=0.005, ripple=0.010, transfers_late=False):
-    """A synthetic converter run: EN at 0.2 us, CALV falls at 9 us, PGOOD at 10 us, 26 us long."""
-    time = np.linspace(0, 26e-6, 52001)
-    vdd = 3.0
-    clock = np.where(((time - 100e-9) % 250e-9) < 125e-9, vdd, 0.0)
-    clock[time < 100e-9] = 0.0
-    en = np.where(time > 0.2e-6, vdd, 0.0)
-    pgood = np.where(time > 10e-6, 1.1, 0.0)
-    calv = np.where((time > 5e-6) & (time < 9e-6), vdd, 0.0)
-    triangle = 2 * np.abs((time / 1e-6) % 1 - 0.5) * 2 - 1
-    vout = np.where(time < 10e-6, np.minimum(time / 5e-6, 1.0) * 1.1, 1.1 + rail_offset + ripple / 2 * triangle)
-    iload = np.where(time > 10e-6, load, 0.0)
-    ibat = -(load / 2 + 10e-6) * np.ones_like(time)
-    g2 = np.zeros_like(time)
+def converter_wave(load, rail=1.105, transfers_late=False):
+    """A synthetic converter run: EN at 0.2 us, CALV falls at 9 us, PGOOD at 10 us, 26 us long.
+
+    With a load, transfers every third clock edge carry exactly the load's charge.
+    """
+    transfers = []
+    if load > 0:
+        transfers = pfm.regular(FIRST_AFTER_PGOOD, 120, load=load)
     if transfers_late:
-        g2[(time > 11.3e-6) & (time < 11.4e-6)] = vdd
-    vbat = np.full_like(time, vdd)
-    return {"time": time, "vbat": vbat, "vout": vout, "ibat": ibat, "pgood": pgood, "en": en, "clk": clock,
-            "vref": np.full_like(time, 1.1), "g2": g2, "cb": np.full_like(time, -0.2), "calv": calv,
-            "isense": np.full_like(time, -3e-6), "iload": iload}
+        late = int((11.3e-6 - pfm.FIRST_EDGE) / pfm.HALF_PERIOD)
+        transfers = [(late, 30e-9, 10e-12), (late + 2, 30e-9, 10e-12)]
+    return pfm.PfmRun(transfers, stop=26e-6, load=load, rail=rail)
 
 
 def test_converter_figures_at_load():
-    print("converter figures: 200 uA, rail 5 mV high, 10 mV ripple")
-    found = dict(converter_post.figures(converter_wave(200e-6)))
-    assert found["rail_err_mv"] == pytest.approx(5.0, abs=0.05)
-    assert found["ripple_mv"] == pytest.approx(10.0, abs=0.05)
-    # Pout = 1.105 V * 200 uA, Pin = 3 V * 110 uA.
-    assert found["eff_pct"] == pytest.approx(100 * 1.105 * 200 / (3 * 110), rel=1e-3)
+    print("converter figures: 200 uA, transfers every third edge")
+    run = converter_wave(200e-6)
+    found = dict(converter_post.figures(run.wave()))
+    start, stop = run.window(pfm.PGOOD + converter_post.SETTLE, converter_post.CYCLE_SPAN)
+    assert found["rail_err_mv"] == pytest.approx((run.mean(start, stop) - 1.1) * 1e3, abs=0.02)
+    # Pout = VOUT * 200 uA, Pin = 3 V * (10 uA + 100 uA), the rail back where it started
+    assert run.vcap(stop) == pytest.approx(run.vcap(start), abs=1e-12)
+    assert found["eff_pct"] == pytest.approx(100 * run.mean(start, stop) * 200 / (3 * 110), abs=0.02)
     assert found["t_pgood_us"] == pytest.approx(9.8, abs=0.01)
     assert found["t_start_us"] == pytest.approx(9.8, abs=0.01)
     assert found["cb_min_v"] == pytest.approx(-0.2)
@@ -143,16 +141,21 @@ def test_converter_figures_at_load():
 
 
 def test_converter_rail_below_gives_same_error():
-    print("converter figures: rail 5 mV low reads 5 mV too")
-    found = dict(converter_post.figures(converter_wave(200e-6, rail_offset=-0.005)))
-    assert found["rail_err_mv"] == pytest.approx(5.0, abs=0.05)
+    print("converter figures: rail 5 mV high and 5 mV low read 5 mV")
+    run = converter_wave(200e-6)
+    start, stop = run.window(pfm.PGOOD + converter_post.SETTLE, converter_post.CYCLE_SPAN)
+    sawtooth = run.mean(start, stop) - run.rail
+    for offset in (0.005, -0.005):
+        found = dict(converter_post.figures(converter_wave(200e-6, rail=1.1 + offset - sawtooth).wave()))
+        assert found["rail_err_mv"] == pytest.approx(5.0, abs=0.02)
 
 
 def test_converter_start_waits_for_rail():
     print("converter figures: rail 40 mV high at PGOOD settles later")
-    wave = converter_wave(200e-6)
+    wave = converter_wave(200e-6).wave()
     late = (wave["time"] > 10e-6) & (wave["time"] < 12e-6)
     wave["vout"][late] = 1.14
+    wave["vout"][wave["time"] >= 12e-6] = 1.105
     found = dict(converter_post.figures(wave))
     assert found["t_pgood_us"] == pytest.approx(9.8, abs=0.01)
     # The next 1 us averages within 22 mV once at most 48.6 % of it sits at 1.14 V.
@@ -161,12 +164,12 @@ def test_converter_start_waits_for_rail():
 
 def test_controller_current_without_and_with_transfers():
     print("controller current: quiet window, then a transfer inside it")
-    found = dict(converter_post.figures(converter_wave(0.0)))
+    found = dict(converter_post.figures(converter_wave(0.0).wave()))
     assert found["transfers_in_window"] == 0
     assert found["i_ctl_ua"] == pytest.approx(10.0, rel=1e-3)
     assert found["i_rail_pin_ua"] == pytest.approx(3.0, rel=1e-3)
     assert "eff_pct" not in found
-    busy = dict(converter_post.figures(converter_wave(0.0, transfers_late=True)))
+    busy = dict(converter_post.figures(converter_wave(0.0, transfers_late=True).wave()))
     assert busy["transfers_in_window"] == 2
     assert math.isnan(busy["i_ctl_ua"])
 
@@ -182,7 +185,7 @@ def test_post_fails_on_missing_and_garbled_runs(tmp_path, capsys):
 
 def reenable_wave(first_peak, second_peak, pgood_again=True):
     """A synthetic re-enable run: PGOOD at 10 us, EN low from 11 to 13 us, PGOOD again at 20 us."""
-    wave = converter_wave(200e-6)
+    wave = converter_wave(200e-6).wave()
     time, vdd = wave["time"], 3.0
     wave["en"] = np.where((time > 0.2e-6) & ((time < 11e-6) | (time > 13e-6)), vdd, 0.0)
     wave["pgood"] = np.where(((time > 10e-6) & (time < 11.01e-6)) | ((time > 20e-6) & pgood_again), 1.1, 0.0)
@@ -211,7 +214,7 @@ def test_reenable_without_second_pgood_fails():
 
 def test_cellramp_figures():
     print("cell-ramp figures: cell final at 10.2 us, PGOOD at 20 us")
-    wave = converter_wave(200e-6)
+    wave = converter_wave(200e-6).wave()
     time = wave["time"]
     wave["vbat"] = 3.0 * np.clip((time - 0.2e-6) / 10e-6, 0, 1)
     wave["pgood"] = np.where(time > 20e-6, 1.1, 0.0)

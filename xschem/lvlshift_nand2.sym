@@ -1,30 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -80 -60 80 -60 {}
-L 4 80 -60 80 40 {}
-L 4 80 40 -80 40 {}
-L 4 -80 40 -80 -60 {}
-L 4 -100 -40 -80 -40 {}
-L 4 -100 -20 -80 -20 {}
-L 4 -100 0 -80 0 {}
-L 4 -100 20 -80 20 {}
-L 4 80 -40 100 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=VBAT dir=inout}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=VSS dir=inout}
-B 5 -102.5 -2.5 -97.5 2.5 {name=A dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=B dir=in}
-B 5 97.5 -42.5 102.5 -37.5 {name=Y dir=out}
-T {VBAT} -75 -47 0 0 0.15 0.15 {}
-T {VSS} -75 -27 0 0 0.15 0.15 {}
-T {A} -75 -7 0 0 0.15 0.15 {}
-T {B} -75 13 0 0 0.15 0.15 {}
-T {Y} 75 -47 0 1 0.15 0.15 {}
-T {@symname} -40 10 0 0 0.2 0.2 {}
-T {@name} -80 -80 0 0 0.2 0.2 {}
