@@ -24,9 +24,6 @@ C {lab_pin.sym} -680 -330 0 0 {name=l12 lab=EVALB}
 C {lab_pin.sym} -720 -300 0 0 {name=l13 lab=EVAL}
 C {lab_pin.sym} -680 -270 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} -680 -300 0 1 {name=l15 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -550 -400 0 0 {name=CEVALB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -550 -430 0 0 {name=l16 lab=EVALB}
-C {lab_pin.sym} -550 -370 0 0 {name=l17 lab=VSS}
 T {StrongARM latch, PMOS input} -200 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MT l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 0 {name=l18 lab=VBAT}
@@ -88,21 +85,6 @@ C {lab_pin.sym} 470 -230 0 0 {name=l58 lab=O2}
 C {lab_pin.sym} 430 -200 0 0 {name=l59 lab=EVALB}
 C {lab_pin.sym} 470 -170 0 0 {name=l60 lab=VSS}
 C {lab_pin.sym} 470 -200 0 1 {name=l61 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 -700 0 0 {name=CLT model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 250 -730 0 0 {name=l62 lab=LT}
-C {lab_pin.sym} 250 -670 0 0 {name=l63 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -300 -600 0 0 {name=CX1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} -300 -630 0 0 {name=l64 lab=X1}
-C {lab_pin.sym} -300 -570 0 0 {name=l65 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 -600 0 0 {name=CX2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 300 -630 0 0 {name=l66 lab=X2}
-C {lab_pin.sym} 300 -570 0 0 {name=l67 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -300 -50 0 0 {name=CO1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -300 -80 0 0 {name=l68 lab=O1}
-C {lab_pin.sym} -300 -20 0 0 {name=l69 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 -50 0 0 {name=CO2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 -80 0 0 {name=l70 lab=O2}
-C {lab_pin.sym} 300 -20 0 0 {name=l71 lab=VSS}
 T {Output inverters and NAND SR latch} 700 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -650 0 0 {name=MPS1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -680 0 0 {name=l72 lab=VBAT}
@@ -186,9 +168,3 @@ C {lab_pin.sym} 2620 -480 0 0 {name=l132 lab=DECB}
 C {lab_pin.sym} 2580 -450 0 0 {name=l133 lab=QA}
 C {lab_pin.sym} 2620 -420 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 2620 -450 0 1 {name=l135 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 -300 0 0 {name=CQA model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 -330 0 0 {name=l136 lab=QA}
-C {lab_pin.sym} 1500 -270 0 0 {name=l137 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 -300 0 0 {name=CQB model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 -330 0 0 {name=l138 lab=QB}
-C {lab_pin.sym} 2000 -270 0 0 {name=l139 lab=VSS}

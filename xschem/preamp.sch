@@ -53,12 +53,6 @@ C {lab_pin.sym} -180 -330 0 0 {name=l34 lab=GIN}
 C {lab_pin.sym} -220 -300 0 0 {name=l35 lab=CALB}
 C {lab_pin.sym} -180 -270 0 0 {name=l36 lab=VREF}
 C {lab_pin.sym} -180 -300 0 1 {name=l37 lab=VBAT}
-C {sg13g2_pr/cap_cpara.sym} -500 -150 0 0 {name=CGIN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -500 -180 0 0 {name=l38 lab=GIN}
-C {lab_pin.sym} -500 -120 0 0 {name=l39 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -800 -150 0 0 {name=CCALB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -800 -180 0 0 {name=l40 lab=CALB}
-C {lab_pin.sym} -800 -120 0 0 {name=l41 lab=VSS}
 T {Tail and input pair} 200 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=MT l=4u w=23.2u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 0 {name=l42 lab=VBAT}
@@ -78,9 +72,6 @@ C {lab_pin.sym} 430 -400 0 0 {name=l51 lab=VREF}
 C {lab_pin.sym} 470 -370 0 0 {name=l52 lab=OUTP}
 C {lab_pin.sym} 470 -400 0 1 {name=l53 lab=TAIL}
 T {Same as M1, well tied to TAIL for headroom at ss_cold} 390 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 650 -550 0 0 {name=CTAIL model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 650 -580 0 0 {name=l54 lab=TAIL}
-C {lab_pin.sym} 650 -520 0 0 {name=l55 lab=VSS}
 T {Diode loads with cross-coupled pair} 100 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 0 {name=MD1 l=2u w=1.32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 0 {name=l56 lab=OUTN}
@@ -104,12 +95,6 @@ C {lab_pin.sym} 720 -130 0 0 {name=l68 lab=OUTP}
 C {lab_pin.sym} 680 -100 0 0 {name=l69 lab=OUTP}
 C {lab_pin.sym} 720 -70 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 720 -100 0 1 {name=l71 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 -100 0 0 {name=COUTP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 -130 0 0 {name=l72 lab=OUTP}
-C {lab_pin.sym} 900 -70 0 0 {name=l73 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -50 -100 0 0 {name=COUTN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -50 -130 0 0 {name=l74 lab=OUTN}
-C {lab_pin.sym} -50 -70 0 0 {name=l75 lab=VSS}
 T {Trim DAC bias} -1200 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1100 200 0 0 {name=MPR l=4u w=1.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1080 170 0 0 {name=l76 lab=VBAT}
@@ -123,9 +108,6 @@ C {lab_pin.sym} -1120 400 0 0 {name=l81 lab=NB}
 C {lab_pin.sym} -1080 430 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} -1080 400 0 1 {name=l83 lab=VSS}
 T {Eight DAC units, Iu 31 nA for a 1.7 mV step at tt} -1160 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -900 400 0 0 {name=CNB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -900 370 0 0 {name=l84 lab=NB}
-C {lab_pin.sym} -900 430 0 0 {name=l85 lab=VSS}
 T {Trim DAC, bit k sinks 2^k Iu} -700 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -700 500 0 0 {name=MU0 l=7.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 470 0 0 {name=l86 lab=U0}
@@ -154,9 +136,6 @@ C {lab_pin.sym} -680 870 0 0 {name=l102 lab=TRIMB0}
 C {lab_pin.sym} -720 900 0 0 {name=l103 lab=TRIM0}
 C {lab_pin.sym} -680 930 0 0 {name=l104 lab=VSS}
 C {lab_pin.sym} -680 900 0 1 {name=l105 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -550 550 0 0 {name=CU0 model=cparasitic C=0.25f spiceprefix=X}
-C {lab_pin.sym} -550 520 0 0 {name=l106 lab=U0}
-C {lab_pin.sym} -550 580 0 0 {name=l107 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -350 500 0 0 {name=MU1 l=7.6u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -330 470 0 0 {name=l108 lab=U1}
 C {lab_pin.sym} -370 500 0 0 {name=l109 lab=NB}
@@ -182,9 +161,6 @@ C {lab_pin.sym} -330 870 0 0 {name=l124 lab=TRIMB1}
 C {lab_pin.sym} -370 900 0 0 {name=l125 lab=TRIM1}
 C {lab_pin.sym} -330 930 0 0 {name=l126 lab=VSS}
 C {lab_pin.sym} -330 900 0 1 {name=l127 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -200 550 0 0 {name=CU1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} -200 520 0 0 {name=l128 lab=U1}
-C {lab_pin.sym} -200 580 0 0 {name=l129 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MU2 l=7.6u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l130 lab=U2}
 C {lab_pin.sym} -20 500 0 0 {name=l131 lab=NB}
@@ -210,9 +186,6 @@ C {lab_pin.sym} 20 870 0 0 {name=l146 lab=TRIMB2}
 C {lab_pin.sym} -20 900 0 0 {name=l147 lab=TRIM2}
 C {lab_pin.sym} 20 930 0 0 {name=l148 lab=VSS}
 C {lab_pin.sym} 20 900 0 1 {name=l149 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 150 550 0 0 {name=CU2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 150 520 0 0 {name=l150 lab=U2}
-C {lab_pin.sym} 150 580 0 0 {name=l151 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 350 500 0 0 {name=MU3 l=7.6u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 470 0 0 {name=l152 lab=U3}
 C {lab_pin.sym} 330 500 0 0 {name=l153 lab=NB}
@@ -238,9 +211,6 @@ C {lab_pin.sym} 370 870 0 0 {name=l168 lab=TRIMB3}
 C {lab_pin.sym} 330 900 0 0 {name=l169 lab=TRIM3}
 C {lab_pin.sym} 370 930 0 0 {name=l170 lab=VSS}
 C {lab_pin.sym} 370 900 0 1 {name=l171 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 550 0 0 {name=CU3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 500 520 0 0 {name=l172 lab=U3}
-C {lab_pin.sym} 500 580 0 0 {name=l173 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 500 0 0 {name=MU4 l=7.6u w=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 470 0 0 {name=l174 lab=U4}
 C {lab_pin.sym} 680 500 0 0 {name=l175 lab=NB}
@@ -266,9 +236,6 @@ C {lab_pin.sym} 720 870 0 0 {name=l190 lab=TRIMB4}
 C {lab_pin.sym} 680 900 0 0 {name=l191 lab=TRIM4}
 C {lab_pin.sym} 720 930 0 0 {name=l192 lab=VSS}
 C {lab_pin.sym} 720 900 0 1 {name=l193 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 850 550 0 0 {name=CU4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 850 520 0 0 {name=l194 lab=U4}
-C {lab_pin.sym} 850 580 0 0 {name=l195 lab=VSS}
 T {Fixed unit, on OUTP only during calibration} 1100 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 500 0 0 {name=MUF l=7.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 470 0 0 {name=l196 lab=UF}
@@ -287,6 +254,3 @@ C {lab_pin.sym} 1180 300 0 0 {name=l205 lab=CALB}
 C {lab_pin.sym} 1220 330 0 0 {name=l206 lab=UF}
 C {lab_pin.sym} 1220 300 0 1 {name=l207 lab=VSS}
 T {To VBAT in regulation, so the search rounds to the nearest code} 1140 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1250 550 0 0 {name=CUF model=cparasitic C=0.25f spiceprefix=X}
-C {lab_pin.sym} 1250 520 0 0 {name=l208 lab=UF}
-C {lab_pin.sym} 1250 580 0 0 {name=l209 lab=VSS}
