@@ -27,9 +27,21 @@ module bafsc_cal (
   logic [1:0] count;
   logic [1:0] votes;
   logic       majority;
+  logic       dec_fall;
 
   // Take the majority of three "below" decisions
   assign majority = (votes == 2'd2) || (votes == 2'd1 && dec);
+
+  // Keep the decision of the rising edge as well
+  // The search reads only the decisions of falling edges, but the bleed must end on
+  // a "below" of either edge. A converter that fires on every second edge, always
+  // on a rising one, would otherwise hold the bleed on for microseconds.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      dec_fall <= 1'b0;
+    else
+      dec_fall <= dec;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -91,7 +103,7 @@ module bafsc_cal (
 
         // Bleed the rail until the first "below"
         BLEED: begin
-          if (dec) begin
+          if (dec || dec_fall) begin
             bleed <= 1'b0;
             pgood <= 1'b1;
             state <= GOOD;

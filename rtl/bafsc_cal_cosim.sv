@@ -26,6 +26,7 @@ module bafsc_cal_cosim (
     .pgood    (pgood)
   );
 
-  assign out_bits = {pgood, cal_done, bleed, cal, trim};
+  // Send the complements, which the rail-side output inverters restore
+  assign out_bits = ~{pgood, cal_done, bleed, cal, trim};
 
 endmodule

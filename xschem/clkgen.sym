@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -10 40 -10 {}
-L 4 -40 250 40 250 {}
-L 4 -40 -10 -40 250 {}
-L 4 40 -10 40 250 {}
+L 4 -40 260 40 260 {}
+L 4 -40 -10 -40 260 {}
+L 4 40 -10 40 260 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=VBAT dir=inout}
 T {VBAT} -35 -5 0 0 0.12 0.12 {}
 B 5 -42.5 17.5 -37.5 22.5 {name=VSS dir=inout}
@@ -37,5 +37,5 @@ B 5 -42.5 217.5 -37.5 222.5 {name=G3 dir=out}
 T {G3} -35 215 0 0 0.12 0.12 {}
 B 5 -42.5 237.5 -37.5 242.5 {name=G4 dir=out}
 T {G4} -35 235 0 0 0.12 0.12 {}
-T {@symname} -35 255 0 0 0.15 0.15 {}
+T {@symname} -35 265 0 0 0.15 0.15 {}
 T {@name} -35 -25 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -10 40 -10 {}
-L 4 -40 130 40 130 {}
-L 4 -40 -10 -40 130 {}
-L 4 40 -10 40 130 {}
+L 4 -40 160 40 160 {}
+L 4 -40 -10 -40 160 {}
+L 4 40 -10 40 160 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=VDD dir=inout}
 T {VDD} -35 -5 0 0 0.12 0.12 {}
 B 5 -42.5 17.5 -37.5 22.5 {name=VSS dir=inout}
@@ -19,11 +19,13 @@ B 5 -42.5 37.5 -37.5 42.5 {name=D dir=in}
 T {D} -35 35 0 0 0.12 0.12 {}
 B 5 -42.5 57.5 -37.5 62.5 {name=CK dir=in}
 T {CK} -35 55 0 0 0.12 0.12 {}
-B 5 -42.5 77.5 -37.5 82.5 {name=R dir=in}
-T {R} -35 75 0 0 0.12 0.12 {}
-B 5 -42.5 97.5 -37.5 102.5 {name=Q dir=out}
-T {Q} -35 95 0 0 0.12 0.12 {}
-B 5 -42.5 117.5 -37.5 122.5 {name=QB dir=out}
-T {QB} -35 115 0 0 0.12 0.12 {}
-T {@symname} -35 135 0 0 0.15 0.15 {}
+B 5 -42.5 77.5 -37.5 82.5 {name=CKB dir=in}
+T {CKB} -35 75 0 0 0.12 0.12 {}
+B 5 -42.5 97.5 -37.5 102.5 {name=R dir=in}
+T {R} -35 95 0 0 0.12 0.12 {}
+B 5 -42.5 117.5 -37.5 122.5 {name=RN dir=in}
+T {RN} -35 115 0 0 0.12 0.12 {}
+B 5 -42.5 137.5 -37.5 142.5 {name=Q dir=out}
+T {Q} -35 135 0 0 0.12 0.12 {}
+T {@symname} -35 165 0 0 0.15 0.15 {}
 T {@name} -35 -25 0 0 0.15 0.15 {}

@@ -4,32 +4,30 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -200 0 0 {name=p28 lab=VDD}
-C {iopin.sym} -300 -170 0 0 {name=p29 lab=VSS}
-C {ipin.sym} -300 -140 0 0 {name=p30 lab=A}
-C {ipin.sym} -300 -110 0 0 {name=p31 lab=B}
-C {opin.sym} -300 -80 0 0 {name=p32 lab=Y}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 20 -30 0 1 {name=l35 lab=Y}
-C {lab_pin.sym} -20 -60 0 0 {name=l36 lab=A}
-C {lab_pin.sym} 20 -60 0 1 {name=l37 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 150 -60 0 0 {name=M2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 -90 0 1 {name=l38 lab=VDD}
-C {lab_pin.sym} 170 -30 0 1 {name=l39 lab=Y}
-C {lab_pin.sym} 130 -60 0 0 {name=l40 lab=B}
-C {lab_pin.sym} 170 -60 0 1 {name=l41 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=M3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l42 lab=Y}
-C {lab_pin.sym} 20 90 0 1 {name=l43 lab=X}
-C {lab_pin.sym} -20 60 0 0 {name=l44 lab=A}
-C {lab_pin.sym} 20 60 0 1 {name=l45 lab=VSS}
-T {series pair, twice the width} 40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=M4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l46 lab=X}
-C {lab_pin.sym} 20 190 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} -20 160 0 0 {name=l48 lab=B}
-C {lab_pin.sym} 20 160 0 1 {name=l49 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l50 lab=Y}
-C {lab_pin.sym} 300 30 0 0 {name=l51 lab=VSS}
+C {iopin.sym} -400 -400 0 0 {name=p0 lab=VDD}
+C {iopin.sym} -400 -370 0 0 {name=p1 lab=VSS}
+C {ipin.sym} -400 -340 0 0 {name=p2 lab=A}
+C {ipin.sym} -400 -310 0 0 {name=p3 lab=B}
+C {opin.sym} -400 -280 0 0 {name=p4 lab=Y}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=Y}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+T {as the inverter} 40 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=Y}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=B}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M3 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=Y}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=A}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=X}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
+T {series pair, wider than the inverter} 640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M4 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=X}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=B}
+C {lab_pin.sym} 920 30 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}

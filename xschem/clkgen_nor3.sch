@@ -4,43 +4,40 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -200 0 0 {name=p74 lab=VDD}
-C {iopin.sym} -300 -170 0 0 {name=p75 lab=VSS}
-C {ipin.sym} -300 -140 0 0 {name=p76 lab=A}
-C {ipin.sym} -300 -110 0 0 {name=p77 lab=B}
-C {ipin.sym} -300 -80 0 0 {name=p78 lab=C}
-C {opin.sym} -300 -50 0 0 {name=p79 lab=Y}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=M1 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -290 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 20 -230 0 1 {name=l82 lab=X1}
-C {lab_pin.sym} -20 -260 0 0 {name=l83 lab=A}
-C {lab_pin.sym} 20 -260 0 1 {name=l84 lab=VDD}
-T {three in series, three times the width} 40 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 0 0 {name=M2 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -190 0 1 {name=l85 lab=X1}
-C {lab_pin.sym} 20 -130 0 1 {name=l86 lab=X2}
-C {lab_pin.sym} -20 -160 0 0 {name=l87 lab=B}
-C {lab_pin.sym} 20 -160 0 1 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=M3 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l89 lab=X2}
-C {lab_pin.sym} 20 -30 0 1 {name=l90 lab=Y}
-C {lab_pin.sym} -20 -60 0 0 {name=l91 lab=C}
-C {lab_pin.sym} 20 -60 0 1 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=M4 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l93 lab=Y}
-C {lab_pin.sym} 20 90 0 1 {name=l94 lab=VSS}
-C {lab_pin.sym} -20 60 0 0 {name=l95 lab=A}
-C {lab_pin.sym} 20 60 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 60 0 0 {name=M5 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 30 0 1 {name=l97 lab=Y}
-C {lab_pin.sym} 170 90 0 1 {name=l98 lab=VSS}
-C {lab_pin.sym} 130 60 0 0 {name=l99 lab=B}
-C {lab_pin.sym} 170 60 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 60 0 0 {name=M6 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 1 {name=l101 lab=Y}
-C {lab_pin.sym} 320 90 0 1 {name=l102 lab=VSS}
-C {lab_pin.sym} 280 60 0 0 {name=l103 lab=C}
-C {lab_pin.sym} 320 60 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 450 0 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 450 -30 0 0 {name=l105 lab=Y}
-C {lab_pin.sym} 450 30 0 0 {name=l106 lab=VSS}
+C {iopin.sym} -400 -400 0 0 {name=p0 lab=VDD}
+C {iopin.sym} -400 -370 0 0 {name=p1 lab=VSS}
+C {ipin.sym} -400 -340 0 0 {name=p2 lab=A}
+C {ipin.sym} -400 -310 0 0 {name=p3 lab=B}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=C}
+C {opin.sym} -400 -250 0 0 {name=p5 lab=Y}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=X1}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+T {three in series} 40 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=X2}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=B}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=X1}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=Y}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=C}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=X2}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M4 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=Y}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=A}
+C {lab_pin.sym} 920 30 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M5 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=Y}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=B}
+C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M6 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=Y}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=C}
+C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}

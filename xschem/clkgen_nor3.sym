@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -10 40 -10 {}
-L 4 -40 110 40 110 {}
-L 4 -40 -10 -40 110 {}
-L 4 40 -10 40 110 {}
+L 4 -40 120 40 120 {}
+L 4 -40 -10 -40 120 {}
+L 4 40 -10 40 120 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=VDD dir=inout}
 T {VDD} -35 -5 0 0 0.12 0.12 {}
 B 5 -42.5 17.5 -37.5 22.5 {name=VSS dir=inout}
@@ -23,5 +23,5 @@ B 5 -42.5 77.5 -37.5 82.5 {name=C dir=in}
 T {C} -35 75 0 0 0.12 0.12 {}
 B 5 -42.5 97.5 -37.5 102.5 {name=Y dir=out}
 T {Y} -35 95 0 0 0.12 0.12 {}
-T {@symname} -35 115 0 0 0.15 0.15 {}
+T {@symname} -35 125 0 0 0.15 0.15 {}
 T {@name} -35 -25 0 0 0.15 0.15 {}

@@ -7,24 +7,19 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -60 80 -60 {}
-L 4 80 -60 80 40 {}
-L 4 80 40 -80 40 {}
-L 4 -80 40 -80 -60 {}
-L 4 -100 -40 -80 -40 {}
-L 4 -100 -20 -80 -20 {}
-L 4 -100 0 -80 0 {}
-L 4 -100 20 -80 20 {}
-L 4 80 -40 100 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=VBAT dir=inout}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=VSS dir=inout}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VOUT dir=inout}
-B 5 -102.5 17.5 -97.5 22.5 {name=IN dir=in}
-B 5 97.5 -42.5 102.5 -37.5 {name=OUT dir=out}
-T {VBAT} -75 -47 0 0 0.15 0.15 {}
-T {VSS} -75 -27 0 0 0.15 0.15 {}
-T {VOUT} -75 -7 0 0 0.15 0.15 {}
-T {IN} -75 13 0 0 0.15 0.15 {}
-T {OUT} 75 -47 0 1 0.15 0.15 {}
-T {@symname} -40 10 0 0 0.2 0.2 {}
-T {@name} -80 -80 0 0 0.2 0.2 {}
+L 4 -40 -10 40 -10 {}
+L 4 -40 100 40 100 {}
+L 4 -40 -10 -40 100 {}
+L 4 40 -10 40 100 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=VBAT dir=inout}
+T {VBAT} -35 -5 0 0 0.12 0.12 {}
+B 5 -42.5 17.5 -37.5 22.5 {name=VSS dir=inout}
+T {VSS} -35 15 0 0 0.12 0.12 {}
+B 5 -42.5 37.5 -37.5 42.5 {name=VOUT dir=inout}
+T {VOUT} -35 35 0 0 0.12 0.12 {}
+B 5 -42.5 57.5 -37.5 62.5 {name=IN dir=in}
+T {IN} -35 55 0 0 0.12 0.12 {}
+B 5 -42.5 77.5 -37.5 82.5 {name=OUT dir=out}
+T {OUT} -35 75 0 0 0.12 0.12 {}
+T {@symname} -35 105 0 0 0.15 0.15 {}
+T {@name} -35 -25 0 0 0.15 0.15 {}

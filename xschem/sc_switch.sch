@@ -12,30 +12,30 @@ C {ipin.sym} -400 -350 0 0 {name=p4 lab=G1}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=G2}
 C {ipin.sym} -400 -290 0 0 {name=p6 lab=G3}
 C {ipin.sym} -400 -260 0 0 {name=p7 lab=G4}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=M1 l=0.5u w=90u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=M1 l=0.5u w=75u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 1 {name=l1 lab=VBAT}
 C {lab_pin.sym} -220 -300 0 0 {name=l2 lab=G1}
 C {lab_pin.sym} -180 -270 0 1 {name=l3 lab=CT}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 lab=VBAT}
-T {S1: 87 ohm at ss_cold 2.6 V (780 ohm per 10 um), half of the 150 ohm path} -150 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -100 0 0 {name=M2 l=0.6u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {S1: 104 ohm at ss_cold 2.6 V. With S2 the series path is 185 ohm, 95 % settled 54 ns after turn-on. Narrower than that costs gate charge for no gain, since a PFM packet loses nothing to switch resistance} -150 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -100 0 0 {name=M2 l=0.6u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 1 {name=l5 lab=CB}
 C {lab_pin.sym} -220 -100 0 0 {name=l6 lab=G2}
 C {lab_pin.sym} -180 -70 0 1 {name=l7 lab=VOUT}
 C {lab_pin.sym} -180 -100 0 1 {name=l8 lab=VSS}
-T {S2: source on the rail, so body effect and only 1.5 V of drive. 54 ohm at ss_cold} -150 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 100 0 0 {name=M3 l=0.6u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {S2: source on the rail, so body effect and only 1.5 V of drive. 81 ohm at ss_cold} -150 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 100 0 0 {name=M3 l=0.6u w=35u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 70 0 1 {name=l9 lab=CT}
 C {lab_pin.sym} -220 100 0 0 {name=l10 lab=G3}
 C {lab_pin.sym} -180 130 0 1 {name=l11 lab=VOUT}
 C {lab_pin.sym} -180 100 0 1 {name=l12 lab=VSS}
-T {S3: same drive as S2. 130 ohm at ss_cold, kept weaker than S4 so CB stays near ground while the packet flows} -150 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 300 0 0 {name=M4 l=0.6u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {S3: same drive as S2. 187 ohm at ss_cold (196 at ff_hot), 14 times S4: at start-up CB dips by R4/(R3+R4) of the full flying voltage, under 0.25 V at 3.2 V} -150 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 300 0 0 {name=M4 l=0.6u w=150u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 270 0 1 {name=l13 lab=CB}
 C {lab_pin.sym} -220 300 0 0 {name=l14 lab=G4}
 C {lab_pin.sym} -180 330 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -180 300 0 1 {name=l16 lab=VSS}
-T {S4: full cell drive from ground. 20 ohm at ss_cold, so CB dips by only R4/(R3+R4) of the flying-to-rail step} -150 290 0 0 0.2 0.2 {}
+T {S4: full cell drive from ground. 13 ohm at ss_cold, 17 at ff_hot} -150 290 0 0 0.2 0.2 {}
 T {Cfly: 16 units of 62 x 62 um, 5.8 pF each, 92 pF in all. Top plate on CT, Metal5 plate on CB} 200 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -250 0 0 {name=C1 model=cap_cmim w=62e-6 l=62e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -280 0 0 {name=l100 lab=CT}

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p0 lab=VDD}
+C {iopin.sym} -400 -370 0 0 {name=p1 lab=VSS}
+C {iopin.sym} -400 -340 0 0 {name=p2 lab=A}
+C {iopin.sym} -400 -310 0 0 {name=p3 lab=Y}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=C}
+C {ipin.sym} -400 -250 0 0 {name=p5 lab=CB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=A}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=C}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=Y}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {passes A to Y while C is high} 40 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=A}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=CB}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=Y}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
+T {and CB low} 340 40 0 0 0.15 0.15 {}
