@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := sc_switch clkgen preamp latch bias lvlshift
 BUILT := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist clean setup test converter
+.PHONY: all netlist clean setup test converter blocks crossings
 
 all: $(BUILT) logic
 
@@ -25,13 +25,33 @@ test: setup all
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 
-# Run the converter at typical and plot its start-up
-# signoff sim exits non-zero here, because rows of other loads (controller_current
-# at no load) get no value from this run. The plot fails if the run left no data.
+# Run the converter once at tt, 3.0 V and 200 uA, print its figures and plot its start-up
+# signoff sim judges every row of the bench, and rows at other loads and cell voltages
+# report "not measured" here, so its status is not the run's. The run is judged by
+# converter_post.py, which fails when the run left no data or no whole-cycle window.
 CONVERTER_RUN := build/converter/spec/converter/tt_iload_0.0002_vdd_3.0
 converter: setup all
-	-signoff sim signoff/bafsc.toml converter --corner tt --samples 0 --at vdd=3.0 --at iload=200e-6 --out build/converter
+	@rm -rf build/converter
+	@echo "converter: signoff sim at tt, 3.0 V, 200 uA (log in build/converter.log)"
+	@signoff sim signoff/bafsc.toml converter --corner tt --samples 0 --at vdd=3.0 --at iload=200e-6 \
+	  --out build/converter > build/converter.log 2>&1 || true
+	$(PYTHON) benches/converter_post.py $(CONVERTER_RUN)
 	$(PYTHON) benches/plot_startup.py $(CONVERTER_RUN)/converter.dat doc/startup.png
+
+# Record each block's cell current at tt, 3.0 V, no load and 200 uA, in doc/block_currents.rst
+BLOCKS_RUN := build/blocks/spec/blocks
+blocks: setup all
+	@rm -rf build/blocks
+	@echo "blocks: signoff sim at tt, 3.0 V, no load and 200 uA (log in build/blocks.log)"
+	@signoff sim -j 2 signoff/bafsc.toml blocks --corner tt --at vdd=3.0 --at iload=0,200e-6 \
+	  --out build/blocks > build/blocks.log 2>&1 || true
+	$(PYTHON) benches/blocks_post.py $(BLOCKS_RUN)/tt_iload_0.0_vdd_3.0 > build/blocks_0.txt
+	$(PYTHON) benches/blocks_post.py $(BLOCKS_RUN)/tt_iload_0.0002_vdd_3.0 > build/blocks_200.txt
+	$(PYTHON) benches/blocks_table.py build/blocks_0.txt build/blocks_200.txt doc/block_currents.rst
+
+# Run each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
+crossings: setup all
+	CROSSINGS_JOBS=$(or $(JOBS),2) $(PYTHON) crossings/run_crossings.py doc/crossings.rst
 
 # Netlist the leaf schematics into build/, then copy them over the committed ones
 netlist: $(BUILT)
@@ -56,3 +76,4 @@ clean:
 # Block recipes
 -include gmid/gmid.mk
 -include rtl/logic.mk
+-include layout/layout.mk

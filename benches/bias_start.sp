@@ -104,5 +104,6 @@ print t_settle_en_us t_settle_ramp_us
 print t_biasok_en_us t_biasok_ramp_us vbat_biasok
 print biasok_pct_en biasok_pct_ramp biasok_late_en_us biasok_late_ramp_us
 print i_tail_ua i_bias_ua i_off_na
+rusage time
 .endc
 .end

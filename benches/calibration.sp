@@ -8,7 +8,7 @@ bafsc comparator calibration testbench
 .param tres_hold=0.15 tres_look=0.2 tres_ramp=3.6
 .param tramp_up={-2 * vstart / rate_up} tres_end={tres_hold + tres_ramp + 0.1}
 .param tready_due={tramp_up + 0.6} tdone_due={tramp_up + 8}
-.param twin=1.4u
+.param twin=1.0u twin2={2 * twin} thold16={twin - 20n} thold15={2 * twin - 20n}
 .param tstop=25u
 
 .lib cornerMOShv.lib mos_tt
@@ -19,12 +19,9 @@ bafsc comparator calibration testbench
 .include ../netlist/bias.spice
 .include ../netlist/preamp.spice
 .include ../netlist/latch.spice
-.include ../netlist/clkgen.spice
-.include ../netlist/sc_switch.spice
 .include ../netlist/lvlshift.spice
 .include ../spice/bafsc_logic.spice
-
-.func high(x) {0.5 * (1 + tanh(x / 0.01))}
+.include bench_common.spice
 
 * Cell, clock and enable
 vbat vbat 0 {vdd}
@@ -32,6 +29,22 @@ vclk clk_src 0 pulse(0 {vdd} {tdel} 2n 2n {tclk/2-2n} {tclk})
 rclk clk_src clk 50
 ven en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
 ren en_src en 50
+
+* Evaluation pulses as the clock generator gives them once BIASOK is high: 25 ns
+* wide, 1.5 ns after each CLK edge. The clock generator itself is not simulated
+* here, so the bench stays short. The converter runs exercise it.
+veval eval_unit 0 pulse(0 1 {tdel + 1.5n} 2n 2n 23n {tclk/2})
+beval eval_src 0 v = {vdd} * v(eval_unit) * high((v(biasok) - {vdd/2}) / 5)
+reval eval_src eval 50
+ceval eval 0 8f
+cdec dec 0 5f
+
+* READY after two above decisions on the rising ramp, at least two clocks after BIASOK
+btabove_up 0 tabove_up i = 1u * high(v(tbias) - 0.5) * high({vdd/2} - v(dec)) * high({vdd/2} - v(eval))
+ctabove_up tabove_up 0 1p
+rtabove_up tabove_up 0 1T
+bready ready_src 0 v = {vdd} * high((v(tabove_up) - 0.2) * 5)
+rready ready_src ready 50
 
 * Rail domain from its own supply
 vrail vout 0 {vrail}
@@ -41,12 +54,10 @@ vrefs vref_src 0 {vref}
 rref vref_src vref 2k
 
 * Start timers, 1 V per microsecond from BIASOK and from CAL_DONE
-* Thresholds in the bench sources are tanh steps. A hard step in a behavioural
-* source stops the transient with "timestep too small".
-btbias 0 tbias i = 0.5u * (1 + tanh((v(biasok) - {vdd/2}) / 0.05))
+btbias 0 tbias i = 1u * high((v(biasok) - {vdd/2}) / 5)
 ctbias tbias 0 1p
 rtbias tbias 0 1T
-btdone 0 tdone i = 0.5u * (1 + tanh((v(cal_done) - {vrail/2}) / 0.05))
+btdone 0 tdone i = 1u * high((v(cal_done) - {vrail/2}) / 5)
 ctdone tdone 0 1p
 rtdone tdone 0 1T
 
@@ -59,35 +70,36 @@ bvin vin_src 0 v = {vref}
 + + min(v(tdone) / 0.05, 1) * ({vres_start} + {rate_res} * min(max(v(tdone) - {tres_hold}, 0), {tres_ramp}))
 rin vin_src vin 50
 
-* Comparator, control and logic as in the macro
+* Comparator, level shifters and logic as in the macro
 xbias vbat 0 en vbp biasok bias
 xpre vbat 0 vin vref calv trim4 trim3 trim2 trim1 trim0 vbp outp outn preamp
 xlat vbat 0 eval outp outn dec decb latch
-xclk vbat 0 en clk dec calv biasok eval ready g1 g2 g3 g4 clkgen
 xls vbat 0 vout en ready clk dec bleed_r cal_r trim_r4 trim_r3 trim_r2 trim_r1 trim_r0
 + calv trim4 trim3 trim2 trim1 trim0 clk_r dec_r rstn_r lvlshift
 xcal vout 0 clk_r rstn_r dec_r cal_r trim_r4 trim_r3 trim_r2 trim_r1 trim_r0 bleed_r cal_done pgood
 + bafsc_logic
 
-* Switch gates as the clock generator's load
-xsw vbat 0 vsw g1 g2 g3 g4 sc_switch
-csw vsw 0 4.7n
-rsw vsw 0 5.5k
-
 * Bench offset of offset_steps trim steps
 * An offset on VIN would be invisible to the search, because CALV ties the
-* preamplifier input to VREF. The offset is a current taken from OUTP instead,
-* two DAC units per step. The unit is a copy of the LSB sink, with its drain
-* held at the LSB sink's own drain voltage so that the copy matches it.
-emunit unit_src 0 xpre.u0 0 1
-vmunit unit_src unit 0
-xmunit unit xpre.nb 0 0 sg13_hv_nmos w=0.5u l=7.6u ng=1 m=1
-foffset outp 0 vmunit {2 * offset_steps}
+* preamplifier input to VREF. The offset is a current taken from OUTP instead, two
+* DAC units a step. It is counted from the trip point of code 10000 that the DC copy
+* below measures, and uses the copy's step, so offset_steps of 0.55 and 1.45 put the
+* comparator just past and just short of the search's rounding boundaries at 0.5 and
+* 1.5 steps. Without mismatch the copy's trip point is the macro's own. The offset
+* is held and applied from the end of the copy's second window, before the search.
+bhold16 0 hold16 i = 1e-4 * (v(vin_dc) - v(hold16)) * high(({thold16} - time) * 1e7)
+chold16 hold16 0 1p
+rhold16 hold16 0 1T
+bhold15 0 hold15 i = 1e-4 * (v(vin_dc) - v(hold15)) * high((time - {twin}) * 1e7) * high(({thold15} - time) * 1e7)
+chold15 hold15 0 1p
+rhold15 hold15 0 1T
+bgain offset_gain 0 v = {offset_steps} == 0 ? 0 : 2 * ({offset_steps} - (v(hold16) - {vref}) / max(v(hold15) - v(hold16), 0.2m)) * high((time - {twin2}) * 1e7)
+xoffset outp xpre.u0 xpre.nb offset_gain offset_mirror
 
 * Trim DAC copy for the step and the range
 * The copy has its own mismatch draw. A slow servo holds its output difference at
 * zero, so its input settles on the trip point of each forced code (16, 15, 0 and
-* 31, one window each).
+* 31, one window each of twin).
 xbias_dc vbat 0 vbat vbp_dc biasok_dc bias
 vref_dc vref_dc 0 {vref}
 vcal_dc calv_dc 0 0
@@ -119,6 +131,7 @@ bhalt halt 0 v = high(v(tabove) - 0.2) + high(v(tdone) - {tres_end})
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vin_dc)
 
 .csparam vddc={vdd}
+.csparam vrefc={vref}
 .csparam vrailc={vrail}
 .csparam stepsc={offset_steps}
 .csparam tclkc={tclk}
@@ -135,8 +148,7 @@ let tdec = tclkc / 2
 let tfirst = tdelc + 1n
 
 * Run until the residual is found
-* The 1 ns step limit avoids a stop with "timestep too small" at the end of EVAL,
-* seen only with the XSPICE bridges in the deck.
+* Time step limited to 1 ns, see doc/failures.rst
 stop when v(halt) gt 0.5
 tran 5n $&tstopc 0 1n
 let t_end = time[length(time) - 1]
@@ -155,7 +167,7 @@ meas tran trip31 find v(vin_dc) at=$&t_code31
 * Find the first decision above on the rising ramp
 meas tran t_biasok when v(biasok)=half rise=1
 meas tran t_ready when v(ready)=half rise=1
-let t_look = t_ready - 2 * tdec
+let t_look = t_ready - 3 * tdec
 meas tran t_flip_before when v(dec)=half fall=1 td=$&t_look
 let t_edge = tfirst + tdec * floor((t_flip_before - tfirst) / tdec)
 let t_prev = t_edge - tdec
@@ -204,5 +216,8 @@ let offset_steps = stepsc
 print offset_before_mv residual_mv offset_after_mv trim_code t_ready_us t_cal_done_us
 print trim_step_mv trim_step_avg_mv trim_low_mv trim_high_mv
 print residual_steps offset_after_steps offset_steps
+let trip16_mv = (trip16 - vrefc) * 1e3
+print trip16_mv
+rusage time tranpoints
 .endc
 .end

@@ -16,19 +16,22 @@ bafsc converter cell ramp: VBAT from 0 in 10 us with EN tied high
 .include ../netlist/lvlshift.spice
 .include ../spice/bafsc_logic.spice
 .include ../spice/bafsc.spice
+.include bench_common.spice
 .include converter_fixture.spice
 
 * Cell ramp, with EN tied to the cell
 vbat vbat 0 pwl(0 0 200n 0 {200n + tramp} {vdd})
 ren vbat en 50
 
-.save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
-.tran 2n {tstop} 0 0.5n uic
+.save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top)
+* Time step limited to 1 ns, see doc/failures.rst
+.tran 2n {tstop} 0 1n uic
 
-* Stop 3 us after PGOOD
+* Stop 1 us after PGOOD, past the release of the load
 .control
-stop when v(timer) > 3
+stop when v(timer) > 1
 run
-wrdata cellramp.dat v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
+rusage time tranpoints
+wrdata cellramp.dat v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top)
 .endc
 .end

@@ -4,6 +4,11 @@ bafsc converter from enable, whole macro in transistors, logic through d_cosim
 .param offset_steps=0
 .param tstop=60u
 
+* Run on after PGOOD: a settling microsecond, then at least 5 us of whole transfer
+* cycles at 200 uA (a cycle lasts up to 1 us at 3.2 V, so the window can end 8 us
+* after PGOOD), or a quiet window of whole clock cycles at no load
+.param tafter={iload > 20u ? 8.0 : 3.5}
+
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -17,29 +22,29 @@ bafsc converter from enable, whole macro in transistors, logic through d_cosim
 .include ../netlist/lvlshift.spice
 .include ../spice/bafsc_logic.spice
 .include ../spice/bafsc.spice
+.include bench_common.spice
 .include converter_fixture.spice
 
-* Bench offset of offset_steps trim steps, two DAC units per step
-* The current is taken from OUTP through a copy of the LSB sink, with its drain
-* held at the sink's own drain voltage, so it tracks the corner's step. A
-* positive value raises the comparator's trip point.
-emunit unit_src 0 xdut.xpre.u0 0 1
-vmunit unit_src unit 0
-xmunit unit xdut.xpre.nb 0 0 sg13_hv_nmos w=0.5u l=7.6u ng=1 m=1
-foffset xdut.outp 0 vmunit {2 * offset_steps}
+* Bench offset of offset_steps trim steps, two DAC units a step
+voffset offset_gain 0 {2 * offset_steps}
+xoffset xdut.outp xdut.xpre.u0 xdut.xpre.nb offset_gain offset_mirror
 
 * Cell and enable
 vbat vbat 0 pwl(0 0 50n {vdd})
 ven en_src 0 pwl(0 0 200n 0 202n {vdd})
 ren en_src en 50
 
-.save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
-.tran 2n {tstop} 0 0.5n uic
+.save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4)
++ v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top)
 
-* Stop 9.2 us after PGOOD: 3 us of settling, a 6 us window and a margin
+* Time step limited to 1 ns, see doc/failures.rst
+.tran 2n {tstop} 0 1n uic
+
+.csparam tafterc={tafter}
 .control
-stop when v(timer) > 9.2
+stop when v(timer) > $&tafterc
 run
-wrdata converter.dat v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
+rusage time tranpoints
+wrdata converter.dat v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top)
 .endc
 .end

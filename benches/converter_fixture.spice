@@ -18,12 +18,11 @@ cout cap_top 0 4.7n
 * Logic's estimated 3 uA, which d_cosim does not draw
 rlogic vout 0 367k
 
-* Released load. Each threshold is a tanh, because a hard step in a behavioural
-* source can stop the transient with "timestep too small".
+* Released load
 vload vout load_top 0
-bload load_top 0 i = {iload} * 0.5 * (1 + tanh((v(pgood) - 0.55) / 0.02))
+bload load_top 0 i = {iload} * high(v(pgood) - 0.55)
 
 * Stop timer, which counts 1 V per microsecond once PGOOD is high
-btimer 0 timer i = 0.5u * (1 + tanh((v(pgood) - 0.55) / 0.02))
+btimer 0 timer i = 1u * high(v(pgood) - 0.55)
 ctimer timer 0 1p
 rtimer timer 0 1G

@@ -63,6 +63,7 @@ echo gain_dc = $&gain_dc
 echo f3db_mhz = $&f3db_mhz
 echo vn_out_mv_rms = $&vn_out_mv_rms
 echo vn_mv_rms = $&vn_mv_rms
+rusage time
 .endc
 
 .end

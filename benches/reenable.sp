@@ -16,6 +16,7 @@ bafsc converter re-enable: EN low for 2 us after PGOOD, then high again
 .include ../netlist/lvlshift.spice
 .include ../spice/bafsc_logic.spice
 .include ../spice/bafsc.spice
+.include bench_common.spice
 .include converter_fixture.spice
 
 * Cell
@@ -23,21 +24,24 @@ vbat vbat 0 pwl(0 0 50n {vdd})
 
 * Enable, low for 2 us from 0.45 us after PGOOD, with 2 ns edges
 * The fixture's timer holds its value while PGOOD is low, so the second
-* timer counts the time off.
-boff 0 offtimer i = 0.5u * (1 + tanh((v(timer) - 0.45) / 0.01))
+* timer counts the time off. It starts 20 ns before EN falls, because the first
+* timer stops just past 0.45 once PGOOD falls and would leave it at half rate.
+boff 0 offtimer i = 1u * high(v(timer) - 0.43)
 coff offtimer 0 1p
 roff offtimer 0 1G
 ben en_src 0 v = {vdd} * min(1, max(0, (time - 200n) / 2n))
 + * (1 - min(1, max(0, (v(timer) - 0.45) / 2m)) * (1 - min(1, max(0, (v(offtimer) - 2) / 2m))))
 ren en_src en 50
 
-.save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
-.tran 2n {tstop} 0 0.5n uic
+.save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top)
+* Time step limited to 1 ns, see doc/failures.rst
+.tran 2n {tstop} 0 1n uic
 
-* Stop 3 us after the second PGOOD
+* Stop 1 us after the second PGOOD, past the release of the load
 .control
-stop when v(timer) > 3.5
+stop when v(timer) > 1.45
 run
-wrdata reenable.dat v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload)
+rusage time tranpoints
+wrdata reenable.dat v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top)
 .endc
 .end

@@ -63,23 +63,26 @@ the pending list (signoff/pending).
        fired.
      - The VBAT-side control state is held reset while EN or BIASOK is low.
        BIASOK is low through every bias start, a cell ramp included.
-     - Converter cell-ramp deck at ss_cold and ff_hot (row cellramp_pgood).
-       Runs that force READY and CALV high at power-up are not built yet.
+     - Converter cell-ramp deck at ss_cold and ff_hot (row cellramp_pgood),
+       and a run at ss_cold that starts with the cell up, EN tied high and
+       READY, CALV and BIASOK high (benches/forced_start.sp, row
+       forced_start_pgood).
    * - DR6
      - minor
      - At ss_cold, 3.2 V, cap wcs, the ripple budget left out one decision
        window of droop.
      - Ripple is the step, one window of droop and the ESR spike. Cfly is
        92 pF.
-     - Ripple row at 3.2 V, every corner and seed. The trough spread is not
-       printed yet.
+     - Ripple row at 3.2 V, every corner and seed. Every loaded converter
+       run prints the spread of the rail's troughs (trough_spread_mv).
    * - DR7
      - minor
      - At ss_cold, 2.6 V, a 350 ohm switch path settled after the next edge,
        which fired again.
      - Switch path 150 ohm or less, timing counted from switch turn-on.
-     - Converter at ss_cold 2.6 V. The turn-on delay, the rail at the next
-       edge and the count of back-to-back fires are not printed yet.
+     - Every loaded converter run prints the largest delay from the firing
+       edge to switch turn-on (turn_on_ns), the lowest rail at the next edge
+       (rail_next_edge_mv) and the count of back-to-back fires.
    * - DR8
      - minor
      - CALV fell with no synchronisation into the fire path, so the decision
@@ -99,8 +102,9 @@ the pending list (signoff/pending).
        the faults.
      - Rows at one cell voltage share their seeded runs, and the calibration
        bench uses one rising ramp and one short ramp.
-     - .ci/run prints its elapsed time. The datasheet with the CPU time of
-       each bench is not built yet.
+     - .ci/run prints its elapsed time and every deck prints its CPU time
+       (cpu_s). The README gives the CPU time of each bench from the last CI
+       run.
    * - DR11
      - minor
      - The rail error row runs 4 seeds and the calibration bench 10, so the
@@ -131,10 +135,10 @@ the pending list (signoff/pending).
        the search's trip point half a step toward "below", so the search
        rounds to the nearest code. With the DNL of 0.3 step at tt the
        residual is at most 0.8 step, 1.7 mV at ff_hot.
-     - Row offset_after_boundary, bench offsets of 0.55 and 1.45 steps at
-       ff_hot. With the design's own offset of -1.0 mV at code 10000 both
-       land near the middle of a code, so a case at a rounding boundary is
-       not built yet.
+     - Row offset_after_boundary at ff_hot: total offsets of 0.55 and 1.45
+       steps, counted from the trip point of code 10000 that the DC copy
+       measures, 0.05 step past and short of the boundaries at 0.5 and 1.5
+       steps.
    * - SR3
      - serious
      - With the cell ramping and EN high, a reference that is still at 0.2 V
@@ -154,3 +158,122 @@ at ss_cold, the tail headroom, the noise estimate and the MIM area.
 Two limits are recorded with no fix in this release. A comparator stuck at
 "below" pumps the rail toward VBAT / 2, and PGOOD does not watch the rail
 after calibration.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was measured at every corner and its netlists and
+waveforms were read. The findings and their fixes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - RV1
+     - serious
+     - Efficiency, rail error and ripple were means over a fixed 6 us window
+       that cut the transfer cycle anywhere. The efficiency row read 59.0 % at
+       ss_cold, 3.0 V, where whole cycles give 55.4 %.
+     - The loaded runs take these figures over whole transfer cycles, from
+       the start of a series state to the start of one at least 5 us later,
+       and add the output capacitor's change of energy to the delivered
+       energy (doc/failures.rst).
+     - Rows efficiency, rail_error, ripple. tests/test_cycles.py on a
+       synthetic trace cut at six phases with end troughs 5 mV apart.
+   * - RV2
+     - serious
+     - Efficiency over whole cycles 54.1 % at ff_hot, 3.0 V. The controller
+       drew 20.4 uA at no load against 10 uA, and the switch gates took about
+       10 pJ a transfer against 5 pJ.
+     - Clock generator and level shifters redrawn at the shortest rated
+       lengths, with shared clock phases and a small rppd delay, and the
+       switches resized (doc/failures.rst).
+     - Rows efficiency, efficiency_margin (58 %) and efficiency_low_cell, and
+       controller_current. make blocks records each block's current and the
+       gate energy a transfer (doc/block_currents.rst).
+   * - RV3
+     - serious
+     - A converter run cost 6.4 to 11.3 CPU minutes with a 0.5 ns step limit,
+       and CI took 51.5 minutes on 8 cores.
+     - The stops at larger steps come from Newton iterates that diverge and
+       overflow the PSP model, after which ngspice retries from the diverged
+       iterate (doc/failures.rst). The 0.5 ns limit stays, the clock
+       generator and level shifters hold fewer transistors, the calibration
+       bench drives EVAL and READY itself, and the runs stop sooner after
+       PGOOD.
+     - Every deck prints cpu_s. The README's CPU table.
+   * - RV4
+     - minor
+     - CB fell to -0.35 V at tt and -0.40 V at ff_hot, 3.2 V during start-up.
+     - S3 at 35 um and S4 at 150 um, so CB dips by about 1/14 of the flying
+       voltage.
+     - Rows cb_min_cycles, cb_min_mid_cell, cb_min_light_load,
+       cb_min_mode_change, cb_min_cell_ramp and cb_min_forced_start (at least
+       -0.3 V).
+   * - RV5
+     - minor
+     - The boundary case of the search counted its bench offset from zero,
+       so both cases landed mid-code.
+     - The bench offset is counted from the DC copy's trip point of code
+       10000, in the copy's step.
+     - Row offset_after_boundary.
+   * - RV6
+     - minor
+     - make converter ran two runs, printed rows at other conditions and
+       ignored its status. Two decks were run by nothing, the sizing script
+       disagreed with the schematic and bench code was written twice.
+     - make converter runs one run and judges it by its own post script. The
+       comparator deck became the drawn blocks' benches, the logic deck was
+       removed, gmid/size.py derives the L 2 um loads, and the offset mirror
+       and the smooth threshold live in benches/bench_common.spice.
+     - make converter. tests/test_gmid_size.py.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - PR1
+     - serious
+     - The CPU table left out runs that the rows need.
+     - Every run counted, and each deck prints its CPU time.
+     - cpu_s of every bench; the README's CPU table from the last CI run.
+   * - PR2
+     - serious
+     - Whole cycles start at a firing edge, where the rail can sit anywhere
+       within a window of droop, up to 1.6 points of efficiency.
+     - The output capacitor's change of energy is added to the delivered
+       energy. Only loaded runs take whole-cycle figures.
+     - tests/test_cycles.py fails a measure without the energy term.
+   * - PR3
+     - serious
+     - A model bench with a search of its own can end one code away from the
+       transistor run's.
+     - The model is to read the final code from its transistor run and take
+       that code's trip point from a DC copy.
+     - Row model_agreement. The model bench is not built yet (pending).
+   * - PR4
+     - serious
+     - A logic bench that demands the nearest code fails a correct design
+       near a threshold.
+     - Nearest code only where the trip point is 3 sigma from every
+       threshold, either neighbour elsewhere.
+     - Row logic_bench. The logic bench is not built yet (pending).
+   * - PR5
+     - serious
+     - With preamp and latch extracted, a schematic slip there moves no
+       figure, and sc_switch has no short bench.
+     - A planted slip in sc_switch caught by a row on the model's ripple.
+     - Not built yet, it comes with the model (pending).

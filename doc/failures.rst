@@ -2,19 +2,20 @@ Design failures
 ===============
 
 Each note gives a failure met while the macro was built, its cause and the fix.
-The runs are schematic runs at the corner named.
+The runs are at the corner named, on the schematic unless the note says that
+the drawn preamplifier and latch were extracted.
 
 Transient stops in the logic and analog leaves
 ----------------------------------------------
 
 Converter and comparator runs at tt stopped with "timestep too small" or NaN
 a few microseconds after enable, in gates with sg13_hv devices of L 0.45 to
-0.6 um. The PSP model's impact-ionisation current grows steeply at short L
-and high drain voltage, and the Newton iteration did not converge on it. The
-power switches alone, driven by ideal gate pulses through 200 ohm, ran
-cleanly at short L. Every sg13_hv device in clkgen, preamp, latch, bias and
-lvlshift now has L of 1 um or more. Only the four switches of sc_switch stay
-at 0.5 and 0.6 um.
+0.6 um. The stops were first put down to the PSP model's impact-ionisation
+current at short L, and every logic device was moved to L 1 um. That was the
+wrong cause: the same stops came back at L 1 um with larger time steps, and the
+note "Converter stops at the end of EVAL" below gives the real one. The
+redrawn clock generator and level shifters use L 0.6 um (nmos) and 0.5 um
+(pmos) again, with the 0.5 ns step limit.
 
 Down-shifter with a pmos gate above its well
 --------------------------------------------
@@ -105,36 +106,137 @@ the same figure to six digits at every corner.
 Converter stops at the end of EVAL
 ----------------------------------
 
-Whole-converter runs with the gear method stopped with "timestep too small"
-about 30 ns after a clock edge, where the delayed clock ends EVAL. Newton
-failed 1414 times at the last time point and ngspice recorded no node. The
-stop moved with the tolerances and the bridge delays (1.0, 1.8, 5.8, 6.3 or
-10.1 us) and came at every load, so it is numerical. A shunt of 1e12 ohm on
-every node and a larger gmin did not remove it.
+Whole-converter runs stopped with "timestep too small" about 30 ns after a
+clock edge, where the delayed clock ends EVAL, at nearly balanced latch
+decisions during calibration, and with larger time steps even during the bias
+start. Newton failed at every step size down to 1e-20 s, so no smaller step
+recovered the run. With ``set ngdebug`` ngspice reports that the solution
+holds NaN. A shim around the PSP model's evaluation that traps floating-point
+faults (a run outside the project, on a small deck of the edge detector and
+five flip-flops) showed the cause: at a large step, one Newton iterate put the
+nodes of a PSP instance at -400 V and +660 V, and the model's exponentials
+overflowed. The kit's PSP is compiled without voltage limiting, which SPICE's
+own MOS models use to keep iterates near the last solution, and ngspice
+restarts every retry of a rejected point from that diverged iterate, so the
+NaN stays.
 
-The trapezoidal method alone ran the typical case through, but still stopped
-at 2 uA and 3.2 V at ss_cold (4.5 us, at an EVAL edge during calibration),
-at 200 uA and 3.2 V at ff_hot (20.7 us) and in the re-enable deck at ff_hot
-(18.4 us). With loose local-error control (reltol 1e-3, trtol 7) one time step
-of about 1.4 ns could take a whole EVAL edge, and the coupling then pushed the
-floating stack nodes of the NOR gates, the edge detector and the latch 0.2 to
-0.3 V past the rails. The kit's PSP models add gate, bulk and junction
-resistor nodes to every device (3941 equations here), so such a step leaves
-Newton far from the answer.
+Limiting the time step keeps every iterate close to the last solution. The
+first converter decks used a 0.5 ns limit, and even that stopped on the
+present design: a re-enable run at ff_hot at 11.7 us and a converter run at
+tt, 3.2 V at 13.9 us. These were tried on the edge detector and five
+flip-flops at a 2 ns limit over 10 us, with 16 to 28 clock periods a few
+hundred ps apart so that each run met the edges at other moments:
 
-A 1 ns limit on the time step, with method=trap, ran the four failing cases
-and the typical case through, in 6 to 9 minutes each with ten runs sharing
-eight cores. In the first whole sign-off run with that limit, 2 of the 32
-converter runs still stopped, both at tt (2.6 V seed 1 at 7.99 us, 3.2 V
-seed 4 at 8.86 us), 7 to 10 ns after a clock edge during calibration, where
-the latch decides on nearly balanced inputs. Both ran through with gear and
-a 1 ns limit, and with trap and a 0.5 ns limit, and the two agree within
-0.1 mV on the rail error, 1.4 mV on the ripple and 0.05 points on the
-efficiency. Every converter
-deck now limits the step to 0.5 ns and runs with method=trap. At tt, trap
-and gear agree on the start-up time within 0.1 ns, on the rail error within
-0.9 mV and on the efficiency within 0.3 points. The 1e12 ohm shunt stays and
-draws 1 pA per volt.
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Runs stopped
+     - CPU of a run
+   * - trap, reltol 1e-3 (the first decks)
+     - 24 of 24
+     - (none ran through)
+   * - Gear, reltol 1e-3
+     - 6 of 8
+     -
+   * - trap, shunt capacitance 0.1 fF, 0.3 fF, 1 fF on every node (cshunt)
+     - 6 of 16, 4 of 28, 8 of 24
+     - 26 s (0.3 fF)
+   * - trap, reltol 3e-4
+     - 4 of 16
+     - 39 s
+   * - trap, reltol 3e-4, 0.3 fF shunt
+     - 0 of 16
+     - 40 s
+   * - trap, reltol 1e-4, with or without the shunt
+     - 0 of 12 each
+     - 50 s
+
+Also tried and left out: chgtol down to 1e-18, ITL4 100, no KLU, no shunt
+resistance, removing the d_cosim logic, and a step limited only within 60 ns
+of each clock edge. The stop moved in time but stayed. A retry with Gear
+inside the same deck cannot work, because the d_cosim link to Icarus cannot
+be started twice in one ngspice process.
+
+Every converter, re-enable, cell-ramp and calibration deck now runs the
+trapezoidal method with reltol 3e-4, a 0.3 fF shunt capacitance on every node
+(below the wiring capacitance of any extracted net) and a 1 ns limit on the
+step. On the whole converter at tt this costs what the first settings cost
+(208 against 214 CPU seconds at 3.0 V), and both stopped runs above run
+through. Against 0.5 ns steps with reltol 3e-4 the figures agree at tt within
+0.01 point of efficiency, 0.24 mV of rail error, 0.17 mV of ripple and 0.0 us of
+start-up at 3.0 V and 3.2 V, and against the first settings (0.5 ns, reltol
+1e-3) at 3.0 V within 0.05 point, 0.08 mV, 0.04 mV and 0.0 us. The first
+settings stopped at 3.2 V.
+
+The cost of a run scales with the number of PSP instances, so the clock
+generator and level shifters were redrawn with fewer transistors (see below),
+the calibration bench no longer simulates the clock generator, and the
+preamplifier's extracted fingers are merged into one instance for each
+schematic device. The 1e12 ohm shunt stays and draws 1 pA per volt.
+
+Efficiency over a fixed window
+------------------------------
+
+The first converter bench took efficiency, mean rail error and ripple over a
+fixed 6 us window from 3 us after PGOOD. The cell delivers charge only in the
+series state, so one series state more or less in the window moved the
+efficiency by several points. The sign-off row read 59.0 % at ss_cold, 3.0 V,
+where whole cycles give 55.4 %. At ss_cold, 2.6 V the four seeds read 63.4 to
+67.2 % against 63.7 to 65.1 % over whole cycles, and at 3.2 V the window read
+3 to 7 points high. On the tt, 3.0 V run of the first circuit the fixed
+window gave 56.03 %, whole cycles 55.42 % and whole cycles without the output
+capacitor's energy term 55.08 %. The figures are now taken over whole transfer
+cycles, from the start of a series state to the start of the first series
+state at least 5 us later, and the change of the output capacitor's energy
+between the two ends is added to the delivered energy.
+
+Controller current and gate drive
+---------------------------------
+
+The first clock generator and level shifters drew 20.4 uA at tt, 3.0 V and no
+load against a 10 uA budget, and the switch gates took about 10 pJ a transfer
+against 5 pJ. Their 409 transistors were full-swing gates at L 1 um, the EVAL
+delay charged a 216 fF capacitor through rhigh at every clock edge, and every
+flip-flop had its own clock inverters. They were redrawn at the shortest
+lengths rated for a full-cell gate (nmos 0.6 um, pmos 0.5 um), with flip-flops
+that share EVAL and EVALN as their clock phases and an edge detector of two
+transmission gates, 275 transistors in all. S1 to S4 were resized to 75, 80, 35
+and 150 um. Two changes came after the first measurement of the redrawn
+block: the EVAL driver, first sized like a switch driver, became a minimum
+inverter (1.0 uA less), and the EVAL delay lost its 38 fF MIM capacitor for a
+longer rppd line whose own distributed capacitance sets the delay (0.2 uA
+less). The switch drivers were halved, since a larger driver only adds its own
+gate and drain charge.
+
+EVAL width with an rhigh delay
+------------------------------
+
+The redrawn edge detector first used rhigh for its RC delay. EVAL was 17 ns
+wide at ff_hot and 36 ns at ss_cold, because rhigh moves by 25 % over its
+process corners and by -2300 ppm/K. An rppd line of 950 um (10 % over its
+corners, +170 ppm/K) gives 20.6 ns at ff_hot, 23 ns at tt and 24.5 ns at
+ss_cold (the clock generator alone, with its switch cell and latch as load).
+
+Flying capacitor bottom plate at start-up
+-----------------------------------------
+
+At start-up the flying capacitor is charged to nearly the whole cell voltage
+while the rail is still low, and the first parallel states push its charge
+through S3 and S4 in series. CB then sits at -R4 / (R3 + R4) of that voltage:
+-0.35 V at tt and -0.40 V at ff_hot, 3.2 V with S3 at 50 um and S4 at
+100 um. S3 is now 35 um and S4 150 um (187 and 13 ohm at ss_cold), and CB stays
+above -0.21 V at every corner.
+
+Bleed held by a limit cycle
+---------------------------
+
+At ss_cold, 2.6 V PGOOD came 4.7 us late after calibration. The bleed and the
+logic's load pull the rail down by about 3.9 mV a decision, and a transfer at
+2.6 V lifts it by about 8 mV, so the converter settled into firing on every
+second edge, always on a rising one. The logic read only the decisions of
+falling edges and saw no "below" until the pattern drifted. It now ends the
+bleed on a "below" decision of either edge.
 
 Half step of the wrong sign
 ---------------------------

@@ -40,14 +40,11 @@ C {lab_pin.sym} 260 300 0 0 {name=l14 lab=VBAT}
 C {lab_pin.sym} 260 320 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 260 340 0 0 {name=l16 lab=CKN}
 C {lab_pin.sym} 260 360 0 0 {name=l17 lab=CKI}
-C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R1 w=0.5e-6 l=665e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R1 w=0.5e-6 l=950e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l18 lab=CKI}
 C {lab_pin.sym} 600 330 0 0 {name=l19 lab=CKR}
-T {rppd 350 kohm: its 10 % spread and small TC hold EVAL within 20 to 30 ns at ss_cold and ff_hot, where rhigh gave 17 to 36 ns} 620 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 270 0 0 {name=l20 lab=CKR}
-C {lab_pin.sym} 900 330 0 0 {name=l21 lab=VSS}
-T {38 fF, 0.5 uA of charge at 4 MHz} 920 290 0 0 0.15 0.15 {}
+T {rppd 490 kohm with its own distributed capacitance as the delay: its 10 % spread and small TC hold EVAL within 20 to 30 ns at ss_cold and ff_hot, where rhigh gave 17 to 36 ns. A MIM capacitor here cost more charge for the same delay} 620 290 0 0 0.15 0.15 {}
+ 920 290 0 0 0.15 0.15 {}
 C {clkgen_invslow.sym} 1200 300 0 0 {name=xck3}
 C {lab_pin.sym} 1160 300 0 0 {name=l22 lab=VBAT}
 C {lab_pin.sym} 1160 320 0 0 {name=l23 lab=VSS}
@@ -80,12 +77,12 @@ C {lab_pin.sym} 2360 340 0 0 {name=l44 lab=EDGE}
 C {lab_pin.sym} 2360 360 0 0 {name=l45 lab=RUN}
 C {lab_pin.sym} 2360 380 0 0 {name=l46 lab=EVALN}
 T {no EVAL while reset} 2365 255 0 0 0.15 0.15 {}
-C {clkgen_drv.sym} 0 600 0 0 {name=xev2}
+C {clkgen_inv.sym} 0 600 0 0 {name=xev2}
 C {lab_pin.sym} -40 600 0 0 {name=l47 lab=VBAT}
 C {lab_pin.sym} -40 620 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} -40 640 0 0 {name=l49 lab=EVALN}
 C {lab_pin.sym} -40 660 0 0 {name=l50 lab=EVAL}
-T {latch, five flops and wiring} -35 555 0 0 0.15 0.15 {}
+T {minimum size: about 25 fF of latch, flop and wire load, edges near 1 ns} -35 555 0 0 0.15 0.15 {}
 T {Blanking. Transfers wait two CLK rises after BIASOK} 0 750 0 0 0.3 0.3 {}
 C {clkgen_dffr.sym} 0 900 0 0 {name=xb1}
 C {lab_pin.sym} -40 900 0 0 {name=l51 lab=VBAT}

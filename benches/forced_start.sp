@@ -1,0 +1,42 @@
+bafsc converter forced start: cell up with EN tied high, READY, CALV and BIASOK starting high
+
+.param vdd=3.0 vref=1.1 iload=200u
+.param tstop=40u
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../netlist/bias.spice
+.include ../netlist/preamp.spice
+.include ../netlist/latch.spice
+.include ../netlist/clkgen.spice
+.include ../netlist/sc_switch.spice
+.include ../netlist/lvlshift.spice
+.include ../spice/bafsc_logic.spice
+.include ../spice/bafsc.spice
+.include bench_common.spice
+.include converter_fixture.spice
+
+* Cell already up, EN tied to it
+vbat vbat 0 {vdd}
+ren vbat en 50
+
+* Start in the state that once hung the macro: READY and CALV high, so no transfer
+* could fire, and BIASOK high as if the bias were up
+.ic v(xdut.ready)={vdd} v(xdut.xclk.xfr.s)=0 v(xdut.calv)={vdd} v(xdut.xls.calvb)=0 v(xdut.biasok)={vdd}
+
+.save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top) v(xdut.ready)
+
+* Time step limited to 1 ns, see doc/failures.rst
+.tran 2n {tstop} 0 1n uic
+
+* Stop 1 us after PGOOD, past the release of the load
+.control
+stop when v(timer) > 1
+run
+rusage time tranpoints
+wrdata forced.dat v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top)
+.endc
+.end
