@@ -49,8 +49,8 @@ ren en_src en 50
 + v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top)
 + i(v.xdut.vmbias) i(v.xdut.vmpre) i(v.xdut.vmlat) i(v.xdut.vmclk) i(v.xdut.vmsw) i(v.xdut.vmls)
 
-* Time step limited to 1 ns, see doc/failures.rst
-.tran 2n {tstop} 0 1n uic
+* Time step limited to 0.5 ns, see doc/failures.rst
+.tran 2n {tstop} 0 0.5n uic
 
 .csparam tafterc={tafter}
 .control

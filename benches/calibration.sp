@@ -148,9 +148,9 @@ let tdec = tclkc / 2
 let tfirst = tdelc + 1n
 
 * Run until the residual is found
-* Time step limited to 1 ns, see doc/failures.rst
+* Time step limited to 0.5 ns, see doc/failures.rst
 stop when v(halt) gt 0.5
-tran 5n $&tstopc 0 1n
+tran 5n $&tstopc 0 0.5n
 let t_end = time[length(time) - 1]
 echo stopped at $&t_end
 

@@ -37,8 +37,8 @@ ren en_src en 50
 .save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4)
 + v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top)
 
-* Time step limited to 1 ns, see doc/failures.rst
-.tran 2n {tstop} 0 1n uic
+* Time step limited to 0.5 ns, see doc/failures.rst
+.tran 2n {tstop} 0 0.5n uic
 
 .csparam tafterc={tafter}
 .control

@@ -29,8 +29,8 @@ ren vbat en 50
 
 .save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top) v(xdut.ready)
 
-* Time step limited to 1 ns, see doc/failures.rst
-.tran 2n {tstop} 0 1n uic
+* Time step limited to 0.5 ns, see doc/failures.rst
+.tran 2n {tstop} 0 0.5n uic
 
 * Stop 1 us after PGOOD, past the release of the load
 .control

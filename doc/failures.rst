@@ -158,16 +158,22 @@ of each clock edge. The stop moved in time but stayed. A retry with Gear
 inside the same deck cannot work, because the d_cosim link to Icarus cannot
 be started twice in one ngspice process.
 
+A first CI run with reltol 3e-4, the 0.3 fF shunt and a 1 ns limit stopped in
+7 of about 25 converter runs, mostly at the end of an EVAL pulse: the Newton
+iterate drove EVAL to -0.37 V and then the gate of the latch's EVALB inverter
+to -116 V. The small deck above, at a 2 ns limit, did not predict that rate.
+
 Every converter, re-enable, cell-ramp and calibration deck now runs the
-trapezoidal method with reltol 3e-4, a 0.3 fF shunt capacitance on every node
-(below the wiring capacitance of any extracted net) and a 1 ns limit on the
-step. On the whole converter at tt this costs what the first settings cost
-(208 against 214 CPU seconds at 3.0 V), and both stopped runs above run
-through. Against 0.5 ns steps with reltol 3e-4 the figures agree at tt within
-0.01 point of efficiency, 0.24 mV of rail error, 0.17 mV of ripple and 0.0 us of
-start-up at 3.0 V and 3.2 V, and against the first settings (0.5 ns, reltol
-1e-3) at 3.0 V within 0.05 point, 0.08 mV, 0.04 mV and 0.0 us. The first
-settings stopped at 3.2 V.
+trapezoidal method with reltol 3e-4, the 0.3 fF shunt capacitance on every
+node (below the wiring capacitance of any extracted net) and a 0.5 ns limit on
+the step. At tt this costs about 25 % more than the first settings (268
+against 214 CPU seconds at 3.0 V), and the runs at tt, 3.0 V and 3.2 V that
+had stopped at 0.5 ns with reltol 1e-3 run through. Against a 1 ns limit the
+figures agree at tt within 0.01 point of efficiency, 0.24 mV of rail error,
+0.17 mV of ripple and 0.0 us of start-up at 3.0 V and 3.2 V, and against
+reltol 1e-3 at 0.5 ns (with the shunt) at 3.0 V within 0.07 point, 0.16 mV,
+0.2 mV and 0.0 us. With reltol 1e-3 the 3.2 V run stopped, so there is no such
+pair at 3.2 V.
 
 The cost of a run scales with the number of PSP instances, so the clock
 generator and level shifters were redrawn with fewer transistors (see below),
