@@ -54,10 +54,13 @@ vrefs vref_src 0 {vref}
 rref vref_src vref 2k
 
 * Start timers, 1 V per microsecond from BIASOK and from CAL_DONE
-btbias 0 tbias i = 1u * high((v(biasok) - {vdd/2}) / 5)
+* Both start only after 20 ns, because the operating point leaves the logic's
+* outputs half way until its first event, and a timer charging there would
+* reach its limits at once.
+btbias 0 tbias i = 1u * high((v(biasok) - {vdd/2}) / 5) * high((time - 20n) * 1e7)
 ctbias tbias 0 1p
 rtbias tbias 0 1T
-btdone 0 tdone i = 1u * high((v(cal_done) - {vrail/2}) / 5)
+btdone 0 tdone i = 1u * high((v(cal_done) - {vrail/2}) / 5) * high((time - 20n) * 1e7)
 ctdone tdone 0 1p
 rtdone tdone 0 1T
 
