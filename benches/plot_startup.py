@@ -50,7 +50,7 @@ def main():
     except wf.MeasureError as error:
         print(f"plot_startup: {error}")
         return 1
-    title = f"bafsc start-up, schematic, {source.parent.name}"
+    title = f"bafsc start-up, preamplifier and latch extracted, {source.parent.name}"
     plot(wave, title, target)
     print(f"plot_startup: wrote {target}")
     return 0

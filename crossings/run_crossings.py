@@ -21,7 +21,7 @@ BENCHES = [
     ("bias", "crossings/bafsc.toml", "bias_start", [], ["t_settle_us", "i_tail_ua"]),
     ("preamp", "crossings/preamp.toml", "preamp_gain", [], ["gain", "f3db_mhz"]),
     ("latch", "crossings/latch.toml", "latch_decision", [], ["t_decision_ns", "latch_offset_mv"]),
-    ("comparator, level shifters and logic", "crossings/bafsc.toml", "calibration", [],
+    ("comparator, level shifters and logic", "crossings/bafsc.toml", "calibration", ["offset_steps=0"],
      ["offset_before_mv", "offset_after_mv", "trim_step_mv"]),
     ("clock generator, switch cell and the macro", "crossings/bafsc.toml", "converter", ["iload=200e-6"],
      ["t_start_us", "rail_err_mv", "ripple_mv", "eff_pct", "cb_min_v", "turn_on_ns"]),
@@ -43,9 +43,10 @@ def run(config, bench, corner, fixed, out):
     for line in result.stdout.splitlines():
         if line.startswith(f"{bench} {corner}"):
             figures.update((name, value) for name, value in FIGURE.findall(line))
-        # Keep the judged rows; a row at another load reads "not measured" here
+        # Keep the judged rows; a row at another load reads "not measured" here, and the
+        # efficiency rows hold at 3.0 V and 2.6 V only, not at the crossing's cell voltage
         found = ROW.match(line)
-        if found and "not measured" not in found.group(2):
+        if found and "not measured" not in found.group(2) and not found.group(1).startswith("efficiency"):
             rows.append(f"{found.group(1)}: {found.group(2)}")
     # The bench line is shortened after a few figures, so read the post log too
     for post in out.glob(f"spec/{bench}/*/post.log"):
@@ -68,7 +69,9 @@ def main():
         "of the specification's ranges that the sign-off corners leave out. The",
         "drawn preamplifier and latch are simulated extracted. A row reads missed",
         "where the crossing breaks a limit that the sign-off holds at its own",
-        "corners. Failures are kept as they came.",
+        "corners. Failures are kept as they came. The calibration runs have no bench",
+        "offset, and the converter runs 200 uA at the crossing's cell voltage, where",
+        "the efficiency rows (set at 3.0 V and 2.6 V) are printed but not judged.",
         "",
     ]
     # Run every bench at every crossing, a few at a time

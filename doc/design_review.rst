@@ -195,18 +195,24 @@ waveforms were read. The findings and their fixes:
        switches resized (doc/failures.rst).
      - Rows efficiency, efficiency_margin (58 %) and efficiency_low_cell, and
        controller_current. make blocks records each block's current and the
-       gate energy a transfer (doc/block_currents.rst).
+       gate energy a transfer (doc/block_currents.rst): 10.3 uA and 5.4 pJ at
+       tt, 3.0 V, a little above the 10 uA and 5 pJ budgets, with the
+       efficiency rows met.
    * - RV3
      - serious
      - A converter run cost 6.4 to 11.3 CPU minutes with a 0.5 ns step limit,
        and CI took 51.5 minutes on 8 cores.
      - The stops at larger steps come from Newton iterates that diverge and
        overflow the PSP model, after which ngspice retries from the diverged
-       iterate (doc/failures.rst). The 0.5 ns limit stays, the clock
-       generator and level shifters hold fewer transistors, the calibration
-       bench drives EVAL and READY itself, and the runs stop sooner after
-       PGOOD.
-     - Every deck prints cpu_s. The README's CPU table.
+       iterate (doc/failures.rst). The 0.5 ns limit stays, now with reltol
+       3e-4 and a 0.3 fF shunt on every node so that no run stops. The clock
+       generator and level shifters hold fewer transistors, the preamplifier's
+       extracted fingers are merged, the calibration bench drives EVAL and
+       READY itself, and the runs stop sooner after PGOOD.
+     - Every deck prints cpu_s. The README's CPU table: 211 CPU minutes and
+       28 minutes on 8 cores in the last CI run, against 195 and 30. A
+       converter run takes 3.6 to 5.9 minutes against 2.5, so that target is
+       missed.
    * - RV4
      - minor
      - CB fell to -0.35 V at tt and -0.40 V at ff_hot, 3.2 V during start-up.

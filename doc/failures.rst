@@ -274,3 +274,42 @@ macro is xdut.outp, and ngspice made a new floating node of the other name.
 The source now feeds xdut.outp. With the offset acting, the rail reaches
 1.141 V before calibration at ss_cold, 3.2 V and 2 uA (1.121 V without it),
 and the bleed brings it to within 1.0 mV of VREF when PGOOD rises.
+
+Preamplifier output pole after extraction
+-----------------------------------------
+
+The first drawn preamplifier carried 42 to 44 fF of wiring on each of OUTP and
+OUTN, where the schematic had assumed 5 fF, and the long DAC nets added more
+through the steering switches. The -3 dB bandwidth with the latch as load fell
+from about 9 MHz on the schematic to 2.6 MHz extracted at tt, so the
+preamplifier no longer settled within the 125 ns between decisions. The
+layout was redrawn with the steering switches, loads and pair next to each
+other and one riser for each output: 11.5 and 11.3 fF on OUTP and OUTN, and
+7.6 MHz at ss_cold, 7.9 MHz at tt and 8.3 MHz at ff_hot. The row
+preamp_bandwidth (at least 5 MHz) in signoff/preamp.toml now holds it.
+
+Extracted fingers and the cost of a run
+---------------------------------------
+
+Magic extracts every gate finger as a transistor of its own, so the drawn
+preamplifier came out as 123 PSP instances (12 of them dummies) against 43 in
+the schematic, and each costs a model evaluation at every Newton iteration of
+every converter and calibration run. layout/merge_fingers.py merges the
+parallel fingers of each device back into one instance with ng fingers and
+summed junction areas, and leaves out the dummies whose four terminals sit on
+one rail. The sign-off simulates that netlist (the extracted key) and checks
+that it matches the schematic and keeps Magic's wiring capacitance. On the
+gain bench the merge moved the gain by less than 1e-4 and the bandwidth by
+0.01 MHz.
+
+Latch decision at fast and hot, 2.6 V
+-------------------------------------
+
+At the crossing of fast transistors and 85 C with a 2.6 V cell, the drawn latch
+takes 10.89 ns to decide at 1 mV (10.85 ns with slow passives), against the
+10 ns of its row, which holds at the three sign-off corners. At 3.2 V the same
+crossing gives 8.1 ns, and slow transistors at -20 C and 2.6 V give 9.9 ns, so
+the low cell voltage together with the heat is what slows it; the cause was not
+analysed further. EVAL is still about 20.6 ns wide there, so the converter
+decides in time. The latch is not redrawn yet, and the case is on the pending
+list.

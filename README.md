@@ -3,15 +3,17 @@
 bafsc is a 2:1 switched-capacitor step-down converter macro on IHP SG13G2. It
 makes a 1.1 V always-on rail from a 2.6 to 3.2 V coin cell at up to 200 uA,
 from -20 to 85 C. Regulation is pulse-frequency: at each edge of the 4 MHz
-clock a StrongARM latch decides whether the switch cell fires a transfer. At
-every enable the macro calibrates its own comparator with a 5-bit trim DAC,
-through a successive-approximation search with a majority of three decisions
-per bit, and then asserts PGOOD, which releases the load.
+clock a StrongARM latch behind a preamplifier decides whether the switch cell
+fires a transfer. At every enable the macro calibrates its own comparator
+with a 5-bit trim DAC, through a successive-approximation search with a
+majority of three decisions per bit, and then asserts PGOOD, which releases
+the load.
 
 Every analog block is built in transistors from the kit's sg13_hv devices,
-resistors and capacitors, and sized by gm/ID. The calibration logic is
-synthesisable SystemVerilog, which the benches run through ngspice's d_cosim
-and Icarus.
+resistors and capacitors, and sized by gm/ID. The preamplifier with its trim
+DAC and the latch are drawn in Magic, and every figure of the macro simulates
+them extracted. The calibration logic is synthesisable SystemVerilog, which
+the benches run through ngspice's d_cosim and Icarus.
 
 ## Block diagram
 
@@ -30,52 +32,170 @@ and Icarus.
 | Block | Source | Contents |
 |---|---|---|
 | sc_switch | xschem/sc_switch.sch | S1 to S4 and a 92 pF cap_cmim flying capacitor, series state to charge, parallel state to discharge into VOUT |
-| clkgen | xschem/clkgen.sch | Edge detector making EVAL after each CLK edge, decision register, phase flop, READY flag, non-overlap and drivers |
-| preamp | xschem/preamp.sch | PMOS input pair, NMOS diode loads, input switches for calibration, 5-bit steering trim DAC and a half-step unit active only during the search |
-| latch | xschem/latch.sch | PMOS-input StrongARM latch and SR latch |
+| clkgen | xschem/clkgen.sch | Edge detector making EVAL after each CLK edge, CALV resampling, phase flop, READY flag, non-overlap and drivers |
+| preamp | xschem/preamp.sch, layout/preamp.tcl | PMOS input pair, NMOS loads, input switches for calibration, 5-bit steering trim DAC and a half-step unit active only during the search |
+| latch | xschem/latch.sch, layout/latch.tcl | PMOS-input StrongARM latch and SR latch |
 | bias | xschem/bias.sch | Beta multiplier on a kit poly resistor, start-up, power-down and BIASOK |
-| lvlshift | xschem/lvlshift.sch | Up-shifters for CAL, TRIM and BLEED, down-shifters for CLK, DEC and reset |
+| lvlshift | xschem/lvlshift.sch | Up-shifters for CAL and TRIM, forced to mid-code until release, down-shifters for CLK, DEC and reset, and the bleed |
 | bafsc_cal | rtl/bafsc_cal.sv | Search, majority vote, bleed after calibration and PGOOD |
 | bafsc | spice/bafsc.spice | Top level, hand-written |
 
 ## Results
 
-Every figure below comes from the schematic, because no layout is drawn yet.
-All come from one run, `signoff run signoff/bafsc.toml` as .ci/run calls it on
-a clean clone of commit 7174e21. Where a row has seeds or several corners,
-the worst value is given with the run that made it. The last column is the
-sign-off's own word. A row that is not met, and every row whose bench is not
-built yet, is listed in signoff/pending. The verdict of that run was SIGNOFF
-OPEN, so the design is not signed off.
+All figures come from the last CI run (`.ci/run` on a clean clone of commit
+23b0431), which ended in SIGNOFF OPEN for bafsc and SIGNOFF PASS for the drawn
+preamplifier and latch. The macro's rows simulate the bias, clock generator,
+switch cell and level shifters from their schematics and the preamplifier
+and latch from their extracted layouts (capacitance only). Where a row has
+seeds or several corners, the worst value is given with the run that made it.
+Every row not met is on the pending list, and so is every part not built
+yet. The two planted faults (a bias start-up slip, caught by bias_startup,
+and a missing well tie in the latch layout, caught by LVS) were caught.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Rail held within 2 % at 200 uA after start-up, typical corner | at most 22 mV | 0.41422 mV | tt vdd=3.0 | met on the schematic |
-| Rail held within 2 % at 200 uA after start-up, every corner, cell 2.6 and 3.2 V, every seed | at most 22 mV | 6.5497 mV | ss_cold vdd=3.2 sample 3 | met on the schematic |
-| Mean rail error after calibration, 200 uA, cell 2.6 and 3.2 V, worst of the seeds | at most 20 mV | 6.5497 mV | ss_cold vdd=3.2 sample 3 | met on the schematic |
-| Comparator offset after calibration, each seed | at most 3 mV | 1.099 mV | tt sample 3 | met on the schematic |
-| Efficiency at 200 uA, cell 3.0 V | at least 55 % | 54.077 % | ff_hot vdd=3.0 | missed on the schematic |
-| Rail ripple at 200 uA, cell 3.2 V, peak to peak, every seed | at most 30 mV | 24.243 mV | ss_cold vdd=3.2 sample 1 | met on the schematic |
-| Enable to calibration done and rail within 2 %, cell 2.6 and 3.2 V, every seed | at most 25 us | 13.652 us | ff_hot vdd=2.6 sample 1 | met on the schematic |
-| Controller current from the cell at 3.0 V, no load (mean over a window with no transfer) | at most 30 uA | 20.371 uA | tt iload=0 | met on the schematic |
-| Comparator offset before calibration (trim at mid-code), each seed; printed only | no limit | -1.3705 mV | tt sample 1 | measured on the schematic (stretch) |
-| Efficiency at 200 uA, cell 2.6 V, typical | at least 65 % | 63.166 % | tt vdd=2.6 | missed on the schematic (stretch) |
-| Comparator input-referred noise, an estimate from .noise | at most 0.5 mV | 0.15546 mV | ff_hot | met on the schematic (stretch) |
-| Bias within 5 % of its final current after enable or a cell ramp | at most 3 us | 0.63448 us | ss_cold | met on the schematic |
-| Model against transistors: mean rail error at 200 uA, same corner | at most 5 mV | - | - | not measured |
-| Self-checking bench around the model of the calibration logic: failures | at most 0 | - | - | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 | - | - | not measured |
-| Routed logic, worst setup slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | - | - | not measured |
-| Routed logic, worst hold slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | - | - | not measured |
-| Routed logic: routing and design-rule violations | at most 0 | - | - | not measured |
-| Highest rail from EN falling after PGOOD until 3 us after PGOOD returns | at most 1.15 V | 1.1177 V | ff_hot | met on the schematic |
-| PGOOD back after EN returns high, from EN rising | at most 25 us | 7.3084 us | ff_hot | met on the schematic |
-| PGOOD after a cell ramp from 0 in 10 us with EN tied high, from the cell reaching its final voltage | at most 25 us | 8.9141 us | ss_cold | met on the schematic |
-| Enable to calibration done and rail within 2 %, cell 3.2 V, 2 uA load | at most 25 us | 11.402 us | ff_hot iload=2e-06 vdd=3.2 | met on the schematic |
-| Rail error when PGOOD rises, cell 3.2 V, 2 uA load | at most 22 mV | 1.7206 mV | ff_hot iload=2e-06 vdd=3.2 | met on the schematic |
-| Comparator offset after calibration with a bench offset of 0.55 or 1.45 trim steps, no mismatch | at most 3 mV | 0.464 mV | ff_hot offset_steps=0.55 | met on the schematic |
-| Enable to calibration done and rail within 2 %, cell 3.2 V, 2 uA load, bench offset of 9 trim steps | at most 25 us | 11.403 us | ss_cold iload=2e-06 offset_steps=9 vdd=3.2 | met on the schematic |
-| Rail error when PGOOD rises, cell 3.2 V, 2 uA load, bench offset of 9 trim steps | at most 22 mV | 0.98612 mV | ss_cold iload=2e-06 offset_steps=9 vdd=3.2 | met on the schematic |
+| Rail held within 2 % at 200 uA after start-up, typical corner | at most 22 mV | 2.0034 mV | tt vdd=3.0 | met |
+| Rail held within 2 % at 200 uA after start-up, every corner, cell 2.6 and 3.2 V, every seed | at most 22 mV | 6.373 mV | ss_cold vdd=3.2 sample 2 | met |
+| Mean rail error after calibration, 200 uA, cell 2.6 and 3.2 V, worst of the seeds | at most 20 mV | 6.373 mV | ss_cold vdd=3.2 sample 2 | met |
+| Comparator offset after calibration, each seed | at most 3 mV | 0.7875 mV | tt sample 10 | met |
+| Efficiency at 200 uA, cell 3.0 V | at least 55 % | 60.107 % | ff_hot vdd=3.0 | met |
+| Rail ripple at 200 uA, cell 3.2 V, peak to peak, every seed | at most 30 mV | 24.043 mV | ss_cold vdd=3.2 sample 4 | met |
+| Enable to calibration done and rail within 2 %, cell 2.6 and 3.2 V, every seed | at most 25 us | 13.902 us | ff_hot vdd=2.6 sample 1 | met |
+| Controller current from the cell at 3.0 V, no load (mean over a window with no transfer) | at most 30 uA | 10.27 uA | tt iload=0 | met |
+| Comparator offset before calibration (trim at mid-code), each seed; printed only | no limit | 3.6015 mV | tt sample 1 | printed (stretch) |
+| Efficiency at 200 uA, cell 2.6 V, typical | at least 65 % | 69.701 % | tt vdd=2.6 | met (stretch) |
+| Comparator input-referred noise, an estimate from .noise | at most 0.5 mV | 0.13999 mV | ff_hot | met (stretch) |
+| Bias within 5 % of its final current after enable or a cell ramp | at most 3 us | 0.63509 us | ss_cold | met |
+| Model against transistors: mean rail error at 200 uA, same corner | at most 5 mV | - | - | not built yet (pending) |
+| Self-checking bench around the model of the calibration logic: failures | at most 0 | - | - | not built yet (pending) |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | - | - | not built yet (pending) |
+| Routed logic, worst setup slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | - | - | not built yet (pending) |
+| Routed logic, worst hold slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | - | - | not built yet (pending) |
+| Routed logic: routing and design-rule violations | at most 0 | - | - | not built yet (pending) |
+| Efficiency at 200 uA, cell 3.0 V, with the margin the block budgets give | at least 58 % | 60.107 % | ff_hot vdd=3.0 | met |
+| Lowest voltage on CB over the run, start-up included, cell 2.6 and 3.2 V, every seed | at least -0.3 V | -0.21871 V | ff_hot vdd=3.2 sample 4 | met |
+| Lowest voltage on CB over the run, start-up included, cell 3.0 V | at least -0.3 V | -0.20092 V | ff_hot vdd=3.0 | met |
+| Lowest voltage on CB over the run, 2 uA load, cell 3.2 V | at least -0.3 V | -0.21504 V | ff_hot iload=2e-06 vdd=3.2 | met |
+| Lowest voltage on CB through a re-enable | at least -0.3 V | -0.21504 V | ff_hot | met |
+| Lowest voltage on CB through a cell ramp | at least -0.3 V | -0.077796 V | ff_hot | met |
+| Highest rail from EN falling after PGOOD until 1 us after PGOOD returns | at most 1.15 V | 1.1282 V | ff_hot | met |
+| PGOOD back after EN returns high, from EN rising | at most 25 us | 7.7956 us | ff_hot | met |
+| PGOOD after a cell ramp from 0 in 10 us with EN tied high, from the cell reaching its final voltage | at most 25 us | 8.9134 us | ss_cold | met |
+| PGOOD from power-up with READY, CALV and BIASOK starting high, cell up and EN tied high | at most 25 us | 12.603 us | ss_cold | met |
+| Lowest voltage on CB through the forced start | at least -0.3 V | -0.13789 V | ss_cold | met |
+| Enable to calibration done and rail within 2 %, cell 3.2 V, 2 uA load | at most 25 us | 11.402 us | ff_hot iload=2e-06 vdd=3.2 | met |
+| Rail error when PGOOD rises, cell 3.2 V, 2 uA load | at most 22 mV | 5.1187 mV | ff_hot iload=2e-06 vdd=3.2 | met |
+| Enable to calibration done and rail within 2 %, cell 3.2 V, 2 uA load, bench offset of 9 trim steps | at most 25 us | 11.152 us | ss_cold iload=2e-06 offset_steps=9 vdd=3.2 | met |
+| Rail error when PGOOD rises, cell 3.2 V, 2 uA load, bench offset of 9 trim steps | at most 22 mV | 3.8173 mV | ss_cold iload=2e-06 offset_steps=9 vdd=3.2 | met |
+| Comparator offset after calibration with a total offset 0.05 step either side of a rounding boundary, no mismatch | at most 3 mV | 1.0995 mV | ff_hot offset_steps=1.45 | met |
+| Preamplifier differential gain at its balance point, trim at mid-code, latch in reset as the load | at least 10 | 12.363 | ss_cold | met, extracted preamplifier |
+| Preamplifier -3 dB bandwidth at its balance point with the latch as the load | at least 5 MHz | 7.6032 MHz | ss_cold | met, extracted preamplifier |
+| Latch decision time at 1 mV on its inputs, from EVAL rising to DEC, the slower of the two signs | at most 10 ns | 9.8738 ns | ss_cold | met, extracted latch |
+
+## Using it
+
+You need Debian with ngspice 45, xschem, Icarus Verilog, Magic, KLayout and
+the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and `signoff`, the
+sign-off command that judges the project. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+pending list (signoff/pending).
+
+Run the converter once at the typical corner (3.0 V, 200 uA, drawn blocks
+extracted), print its figures and write doc/startup.png:
+
+    make converter
+
+Run the unit tests and the sign-off of every configuration in signoff/:
+
+    make test
+
+Both install the Python packages in requirements.txt and build everything
+first: the netlists of the leaf schematics, the logic for d_cosim, and the
+layouts of the drawn blocks with their extracted netlists.
+
+Further targets write records that are too long for CI. Their outputs are
+committed, and each says which run made it:
+
+| Target | Writes | What |
+|---|---|---|
+| make blocks | doc/block_currents.rst | Each block's cell current at tt, 3.0 V, no load and 200 uA, and the clock generator's energy per transfer |
+| make crossings | doc/crossings.rst | Each block's shortest bench at the crossings of the ranges (fast and hot at 2.6 V, passives against transistors) |
+| make gmid | gmid/tables, gmid/sizes.txt | gm/ID tables of the sg13_hv devices, and the sizes of the preamplifier and bias |
+| make netlist | netlist/ | The leaf netlists, which the sign-off compares with a fresh build |
+| make layout-plot | doc/layout.png | Both drawn blocks side by side |
+
+![Start-up at the typical corner](doc/startup.png)
+
+doc/startup.png is drawn by benches/plot_startup.py from the run of
+`make converter`.
+
+## Block currents
+
+Each block's current from the cell at tt, 3.0 V, from `make blocks`
+(benches/blocks.sp, the macro wired block by block with an ammeter in each
+block's VBAT, preamplifier and latch extracted). The no-load column is a
+window of whole clock cycles with no transfer, the 200 uA column a window of
+whole transfer cycles. doc/block_currents.rst holds the record.
+
+| Block | No load | 200 uA | Budget, no load |
+|---|---|---|---|
+| Bias and start-up | 1.21 uA | 1.21 uA | 2 uA |
+| Preamplifier and trim DAC | 4.16 uA | 4.16 uA | 4.5 uA |
+| Latch | 1.47 uA | 2.03 uA | 1 uA |
+| Clock generator and drivers | 3.33 uA | 9.02 uA | 2.5 uA with the level shifters |
+| Level shifters | 0.10 uA | 0.15 uA | |
+| Switch cell (S1, the power path) | 0.00 uA | 103 uA | |
+| Cell, in all | 10.3 uA | 119 uA | 10 uA |
+| Clock generator energy per transfer, switch gates included | | 5.42 pJ | 5 pJ |
+
+The controller current and the gate energy sit a little above their budgets
+(both on the pending list as budget rows). The efficiency rows, which the
+budgets serve, are met with margin.
+
+## CPU time
+
+The CPU time of each bench in the last CI run, from each deck's own cpu_s
+(ngspice's analysis time), with eight runs sharing the machine's eight cores.
+The targets are those of the plan's CPU budget.
+
+| Bench | Runs | CPU of a run | CPU in all | Target of a run |
+|---|---|---|---|---|
+| converter | 29 | 3.6 to 5.9 min | 142.6 min | 2.5 min |
+| lightload | 3 | 3.4 to 3.6 min | 10.4 min | 2.5 min |
+| reenable | 2 | 5.7 to 5.8 min | 11.5 min | 3.5 min |
+| cellramp | 2 | 4.5 to 4.6 min | 9.1 min | 3.5 min |
+| forced | 1 | 3.7 min | 3.7 min | 2.5 min |
+| calibration | 32 | 0.95 to 1.24 min | 33.4 min | 1.5 min |
+| noise, bias_start | 6 | under 0.01 min | 0.1 min | 0.5 min |
+| preamp_gain, latch_decision | 6 | 0.01 to 0.15 min | 0.5 min | 0.5 min |
+| In all | | | 211 min | 195 min |
+
+The whole of .ci/run took 28 min 22 s on eight cores. The converter and
+mode-change runs miss their targets: each keeps a 0.5 ns step limit with
+reltol 3e-4, because larger steps and looser tolerances let a Newton iterate
+diverge in the PSP model and stop the run (doc/failures.rst), and a run
+costs about one model evaluation of each of the macro's 387 PSP transistors at
+every Newton iteration. On a machine with two cores the simulations would
+take about 106 minutes.
+
+## Layout
+
+![Preamplifier and latch](doc/layout.png)
+
+The preamplifier with its trim DAC (left) and the latch (right) are drawn by
+layout/preamp.tcl and layout/latch.tcl, which place the kit's device
+generators and draw the wires. The input pair is one row of ten fingers,
+dummy, M1, M2, M1, dummy, in its own n-well on TAIL. Each DAC bit is split into
+halves mirrored about the array's centre, with dummies at the row ends. Every
+nmos row has a substrate tie strip and every pmos row a well tie.
+signoff/preamp.toml and signoff/latch.toml hold them to DRC, LVS and one row
+each (gain and bandwidth, and decision time at 1 mV), at the three corners.
+
+Magic extracts every finger as a transistor of its own, and each costs a full
+PSP evaluation in every converter run, so layout/merge_fingers.py merges the
+preamplifier's parallel fingers back into one instance for each schematic
+device (123 transistors into 43, the 12 dummies whose terminals all sit on one
+rail left out). The wiring capacitance stays as extracted.
 
 ## Macro ports
 
@@ -103,65 +223,51 @@ decisions against it.
    which releases the logic's reset.
 3. The logic raises CAL, which ties the preamplifier's inputs to VREF, and
    searches from the MSB. Each bit takes three decisions and keeps the
-   majority. No transfer fires while CALV is high.
+   majority. No transfer fires while CALV is high, nor on the first decision
+   after it falls.
 4. The logic drops CAL, discards two decisions and turns on a 200 uA bleed on
-   VOUT. The first "below" decision turns the bleed off and asserts PGOOD.
+   VOUT. The first "below" decision, at either clock edge, turns the bleed off
+   and asserts PGOOD.
 5. EN falling resets READY, the logic and PGOOD, turns every switch off and
    powers the bias down.
-
-## Using it
-
-You need Debian with ngspice 45, xschem, Icarus Verilog and the IHP SG13G2
-kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command
-that judges the project. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure is on the pending list.
-
-Run the converter at the typical corner (3.0 V, 200 uA), print its figures
-and write doc/startup.png:
-
-    make converter
-
-Run the unit tests and the sign-off of every configuration in signoff/:
-
-    make test
-
-Both install the Python packages in requirements.txt first. `make gmid`
-sweeps the devices again and rewrites the gm/ID tables and gmid/sizes.txt,
-which are generated files. `make netlist` netlists the leaf schematics and
-copies them over netlist/, which the sign-off compares with a fresh build.
-
-![Start-up at the typical corner](doc/startup.png)
-
-doc/startup.png is drawn by benches/plot_startup.py from the converter run of
-row function_typical in the run above (tt, 3.0 V, 200 uA, schematic).
 
 ## Benches
 
 | Bench | Deck | What it measures |
 |---|---|---|
-| converter | benches/converter.sp | Start-up from EN, calibration, PGOOD, released load, regulation |
+| converter | benches/converter.sp | Start-up from EN, calibration, PGOOD, released load, regulation over whole transfer cycles |
+| lightload | benches/converter.sp | The same at 2 uA, where only the bleed pulls the rail down after calibration |
 | reenable | benches/reenable.sp | EN low for 2 us after PGOOD, then a second start-up |
 | cellramp | benches/cellramp.sp | Cell from 0 in 10 us with EN tied high |
-| calibration | benches/calibration.sp | Offset before and after the search, trim step and range |
+| forced | benches/forced_start.sp | Power-up with READY, CALV and BIASOK starting high |
+| calibration | benches/calibration.sp | Offset before and after the search, trim step and range, with EVAL and READY from the bench |
 | noise | benches/noise.sp | Comparator input noise, an estimate from .noise |
 | bias_start | benches/bias_start.sp | Bias start-up from EN and from a cell ramp |
+| preamp_gain | benches/preamp_gain.sp | Gain and bandwidth of the drawn preamplifier (signoff/preamp.toml) |
+| latch_decision | benches/latch_decision.sp | Decision time of the drawn latch at 1 mV (signoff/latch.toml) |
+| blocks | benches/blocks.sp | Block currents, for make blocks only |
 
-Every converter deck limits the time step to 0.5 ns and runs with the
-trapezoidal method, because larger steps across an EVAL edge stopped the
-transient (doc/failures.rst). In the run above each ngspice run had a core
-of its own, eight at a time. A converter run took 6.3 to 7.9 minutes (32
-runs, 226 minutes in all), a re-enable or cell-ramp run 6.4 to 9.1 minutes,
-a calibration run 2.2 to 3.2 minutes (32 runs, 83 minutes), and the noise and
-bias runs a few seconds each. The whole of .ci/run took 47 minutes.
+In loaded runs the efficiency, mean rail error and ripple are taken over
+whole transfer cycles, from the start of a series state to the start of the
+first series state at least 5 us later, with the output capacitor's change of
+energy added to the delivered energy. Every deck prints its own CPU time
+(cpu_s). The converter, calibration and mode-change decks limit the time step
+to 0.5 ns and the sign-off runs them with reltol 3e-4 and a 0.3 fF shunt
+capacitance on every node, because larger steps let a Newton iterate diverge
+in the PSP model (doc/failures.rst).
 
 ## Not built yet
 
-The following are on the pending list (signoff/pending) and are not built:
-the Python model of rail error and ripple and its bench, the logic's
-self-checking bench and reset test, the OpenROAD flow of the logic, the drawn
-and extracted core, the datasheet, and the four planted faults. A script of
-the project's own for the kit's LU.b rule and the wide-metal spacing rules is
-not written, because there is no layout yet to measure.
+The following are on the pending list (signoff/pending) and come next: the
+Python model of rail error and ripple with its bench (row model_agreement)
+and its record of the worst calibration residual, the calibration logic's
+self-checking bench, reset test and OpenROAD flow (rows logic_bench,
+logic_reset, logic_setup_slack, logic_hold_slack and logic_route), the
+planted faults in sc_switch and in the logic that come with them, and the
+datasheet. No own script measures the kit's rule LU.b and the wide-metal
+spacing rules, because the sign-off's DRC runs the kit's deck on every drawn
+block, and that deck's rules LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and
+TM2.bR are exactly those rules.
 
 ## Documents
 
@@ -169,3 +275,4 @@ not written, because there is no layout yet to measure.
   each.
 - doc/failures.rst: each design failure met while building, with its cause
   and fix.
+- doc/block_currents.rst and doc/crossings.rst: the records above.
