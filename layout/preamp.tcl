@@ -96,7 +96,7 @@ proc sdend {name} {
 }
 
 # Run column i in Metal1 from the diffusion to y
-proc lead {name i y} { m1v [col $name $i] [sdend $name] $y }
+proc stub {name i y} { m1v [col $name $i] [sdend $name] $y }
 
 # Join the gate contacts of fingers f1 to f2
 proc strap {name f1 f2} {
@@ -172,19 +172,19 @@ rect metal1 [padx1 DAC_MU3A 1] [expr {[pady DAC_MU3A] - 0.08}] [padx2 DAC_MU3A 8
 foreach {row to} {DAC_MU3A DAC_MU4A DAC_MU3B DAC_MU4B} {
   foreach i {2 8} {
     bond $row $i
-    lead $row $i [pady $to]
+    stub $row $i [pady $to]
   }
 }
 
 # Collect U3 and the sources of the MU3 rows
 foreach {row yu3 ysource} {DAC_MU3A 9.8 8.6 DAC_MU3B 1.3 2.5} {
   foreach i {4 6} {
-    lead $row $i $yu3
+    stub $row $i $yu3
     via1 [col $row $i] $yu3
   }
   m2h $yu3 [col $row 4] [col $row 6]
   foreach i {0 1 3 5 7 9 10} {
-    lead $row $i $ysource
+    stub $row $i $ysource
     via1 [col $row $i] $ysource
   }
   m2h $ysource -42.5 42.5
@@ -194,16 +194,16 @@ foreach {row yu3 ysource} {DAC_MU3A 9.8 8.6 DAC_MU3B 1.3 2.5} {
 set ytie 6.0
 tie p -42.75 [expr {$ytie - 0.25}] 42.75 [expr {$ytie + 0.25}]
 foreach i {2 4 6 8} {
-  lead DAC_MU4A $i 6.75
+  stub DAC_MU4A $i 6.75
   via1 [col DAC_MU4A $i] 6.75
   m2v [col DAC_MU4A $i] 4.7 6.75
-  lead DAC_MU4B $i 4.7
+  stub DAC_MU4B $i 4.7
   via1 [col DAC_MU4B $i] 4.7
 }
 m2h 4.7 [col DAC_MU4A 2] [col DAC_MU4A 8]
 foreach i {0 1 3 5 7 9 10} {
-  lead DAC_MU4A $i $ytie
-  lead DAC_MU4B $i $ytie
+  stub DAC_MU4A $i $ytie
+  stub DAC_MU4B $i $ytie
 }
 
 # Join the source lines at the ends, and the top row's sources from above
@@ -214,7 +214,7 @@ foreach x {-42.5 42.5} {
   m3v $x 2.5 8.6
 }
 foreach {row i} {DAC_LOW1 0 DAC_LOW1 1 DAC_LOW1 3 DAC_LOW2 1 DAC_LOW3 1 DAC_LOW3 3 DAC_LOW3 4} {
-  lead $row $i 13.4
+  stub $row $i 13.4
   stack [col $row $i] 13.4
   via2 [col $row $i] 8.6
   m3v [col $row $i] 8.6 13.4
@@ -226,13 +226,13 @@ set swnets {OUTN U0 OUTP U2 OUTN U4 OUTP U3 OUTN U1 OUTP UF VBAT}
 set ylevel {OUTN 20.7 OUTP 19.5 U0 18.0 UF 18.0 U4 17.25 U3 17.25 U1 16.5 U2 15.0 VBAT 19.0}
 for {set i 0} {$i <= 12} {incr i} {
   set y [dict get $ylevel [lindex $swnets $i]]
-  lead SWITCHES $i $y
+  stub SWITCHES $i $y
   via1 [col SWITCHES $i] $y
 }
 m2h 20.7 [col SWITCHES 0] [col SWITCHES 8]
 m2h 19.5 [col SWITCHES 2] [col SWITCHES 10]
 foreach {row i net} {DAC_LOW1 2 U2 DAC_LOW3 2 U2 DAC_LOW1 4 U1 DAC_LOW3 0 U1 DAC_LOW2 0 U0 DAC_LOW2 2 UF} {
-  lead $row $i [dict get $ylevel $net]
+  stub $row $i [dict get $ylevel $net]
   via1 [col $row $i] [dict get $ylevel $net]
 }
 m2h 15.0 [col DAC_LOW1 2] [col DAC_LOW3 2]
@@ -291,10 +291,10 @@ foreach i {0 1 3 5 7 9 10} { via1 [col PAIR $i] 36.9 }
 m2h 36.9 -8.3 8.3
 
 # Link the pair's drains to the cross pair's gates
-lead PAIR 2 32.0
-lead PAIR 8 [pady LOADS_X]
-lead PAIR 4 [pady LOADS_X]
-lead PAIR 6 31.0
+stub PAIR 2 32.0
+stub PAIR 8 [pady LOADS_X]
+stub PAIR 4 [pady LOADS_X]
+stub PAIR 6 31.0
 foreach i {2 8} { via1 [col PAIR $i] 32.0 }
 foreach i {4 6} { via1 [col PAIR $i] 31.0 }
 m2h 32.0 -4.76 [col PAIR 8]
@@ -338,13 +338,13 @@ foreach {x nname pname wp in out} $inverters {
   set xout [col $nname 0]
   set yout [expr {$yip + $wp + 0.5}]
   m1v $xin [pady $nname] [pady $pname]
-  lead $nname 0 19.0
+  stub $nname 0 19.0
   stack $xout 19.0
-  lead $pname 0 $yout
+  stub $pname 0 $yout
   stack $xout $yout
   m3v $xout 19.0 $yout
-  lead $nname 1 18.3
-  lead $pname 1 29.9
+  stub $nname 1 18.3
+  stub $pname 1 29.9
   foreach net [list $in $out] {
     set i [lsearch $gatenets $net]
     set level [lindex $levels [expr {$i < 6 ? $i : 11 - $i}]]
@@ -382,21 +382,21 @@ foreach x {-4.14 4.14} {
   via1 $x 42.1
 }
 foreach i {0 2 4} {
-  lead INPUT_N $i 42.1
+  stub INPUT_N $i 42.1
   via1 [col INPUT_N $i] 42.1
 }
 m2h 42.1 -4.8 4.14
 rect metal2 -4.8 41.92 -4.14 42.28
-lead INPUT_N 3 [pady PAIR]
+stub INPUT_N 3 [pady PAIR]
 via1 [col INPUT_N 3] 42.9
 m2h 42.9 [col INPUT_N 3] 4.8
-lead INPUT_N 1 42.9
+stub INPUT_N 1 42.9
 via1 [col INPUT_N 1] 42.9
 m2h 42.9 -6.0 [col INPUT_N 1]
 
 # Bring the pmos switch terminals back down on Metal3
 foreach {i y} {0 50.1 2 50.1 4 50.1 1 50.7 3 51.3} {
-  lead INPUT_P $i $y
+  stub INPUT_P $i $y
   via1 [col INPUT_P $i] $y
 }
 m2h 50.1 -4.8 [col INPUT_P 4]
@@ -427,9 +427,9 @@ fet TAILSOURCE $pmos -37.38 $ymt 1.45 4 17
 strap TAILSOURCE 0 16
 rect nwell -38.0 46.7 38.0 [expr {$ymt + 1.45 + 0.62}]
 tie n -37.3 53.05 37.3 53.55
-for {set i 0} {$i <= 16} {incr i 2} { lead TAILSOURCE $i 53.3 }
+for {set i 0} {$i <= 16} {incr i 2} { stub TAILSOURCE $i 53.3 }
 for {set i 1} {$i <= 17} {incr i 2} {
-  lead TAILSOURCE $i 53.9
+  stub TAILSOURCE $i 53.9
   via1 [col TAILSOURCE $i] 53.9
   m2v [col TAILSOURCE $i] 52.3 53.9
 }
