@@ -43,7 +43,7 @@ the benches run through ngspice's d_cosim and Icarus.
 ## Results
 
 All figures come from the last CI run (`.ci/run` on a clean clone of commit
-23b0431), which ended in SIGNOFF OPEN for bafsc and SIGNOFF PASS for the drawn
+34e4e93), which ended in SIGNOFF OPEN for bafsc and SIGNOFF PASS for the drawn
 preamplifier and latch. The macro's rows simulate the bias, clock generator,
 switch cell and level shifters from their schematics and the preamplifier
 and latch from their extracted layouts (capacitance only). Where a row has
@@ -160,23 +160,23 @@ The targets are those of the plan's CPU budget.
 
 | Bench | Runs | CPU of a run | CPU in all | Target of a run |
 |---|---|---|---|---|
-| converter | 29 | 3.6 to 5.9 min | 142.6 min | 2.5 min |
-| lightload | 3 | 3.4 to 3.6 min | 10.4 min | 2.5 min |
-| reenable | 2 | 5.7 to 5.8 min | 11.5 min | 3.5 min |
-| cellramp | 2 | 4.5 to 4.6 min | 9.1 min | 3.5 min |
-| forced | 1 | 3.7 min | 3.7 min | 2.5 min |
-| calibration | 32 | 0.95 to 1.24 min | 33.4 min | 1.5 min |
+| converter | 29 | 3.6 to 5.4 min | 132.4 min | 2.5 min |
+| lightload | 3 | 3.4 to 3.7 min | 10.7 min | 2.5 min |
+| reenable | 2 | 5.5 to 5.6 min | 11.1 min | 3.5 min |
+| cellramp | 2 | 4.1 to 4.3 min | 8.4 min | 3.5 min |
+| forced | 1 | 3.4 min | 3.4 min | 2.5 min |
+| calibration | 32 | 0.94 to 1.21 min | 34.1 min | 1.5 min |
 | noise, bias_start | 6 | under 0.01 min | 0.1 min | 0.5 min |
 | preamp_gain, latch_decision | 6 | 0.01 to 0.15 min | 0.5 min | 0.5 min |
-| In all | | | 211 min | 195 min |
+| In all | | | 201 min | 195 min |
 
-The whole of .ci/run took 28 min 22 s on eight cores. The converter and
+The whole of .ci/run took 27 min 23 s on eight cores. The converter and
 mode-change runs miss their targets: each keeps a 0.5 ns step limit with
 reltol 3e-4, because larger steps and looser tolerances let a Newton iterate
 diverge in the PSP model and stop the run (doc/failures.rst), and a run
 costs about one model evaluation of each of the macro's 387 PSP transistors at
 every Newton iteration. On a machine with two cores the simulations would
-take about 106 minutes.
+take about 100 minutes.
 
 ## Layout
 
