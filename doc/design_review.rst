@@ -209,9 +209,9 @@ waveforms were read. The findings and their fixes:
        generator and level shifters hold fewer transistors, the preamplifier's
        extracted fingers are merged, the calibration bench drives EVAL and
        READY itself, and the runs stop sooner after PGOOD.
-     - Every deck prints cpu_s. The README's CPU table: 211 CPU minutes and
-       28 minutes on 8 cores in the last CI run, against 195 and 30. A
-       converter run takes 3.6 to 5.9 minutes against 2.5, so that target is
+     - Every deck prints cpu_s. The README's CPU table: 201 CPU minutes and
+       27 minutes on 8 cores in the last CI run, against 195 and 30. A
+       converter run takes 3.6 to 5.4 minutes against 2.5, so that target is
        missed.
    * - RV4
      - minor
