@@ -56,8 +56,7 @@ def figures(wave, currents):
     # Charge the clock generator draws in a clock half-period with a transfer, less one without
     if load > converter_post.NO_LOAD:
         clock_edges = wf.edges(time, wave["clk"], half, "either")
-        transfers = np.sort(np.concatenate((wf.edges(time, wave["g2"], half, "rise"),
-                                            wf.edges(time, wave["g4"], half, "rise"))))
+        transfers = converter_post.transfer_starts(wave, half)
         firing, quiet = slot_charges(currents["time"], currents["clkgen"], clock_edges, transfers, start, stop)
         if firing.size == 0 or quiet.size == 0:
             raise wf.MeasureError(f"{firing.size} firing and {quiet.size} quiet half-periods in the window")
@@ -69,18 +68,12 @@ def figures(wave, currents):
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     print(f"blocks_post: reading {folder}")
-    try:
+
+    def measure():
         wave = wf.read_wrdata(folder / "converter.dat", converter_post.NAMES)
-        currents = wf.read_wrdata(folder / "blocks.dat", BLOCKS)
-        found = figures(wave, currents)
-        seconds, points = cpu_post.figures(folder / "run.log")
-    except (wf.MeasureError, cpu_post.LogError) as error:
-        print(f"blocks_post: {error}")
-        return 1
-    found += [("cpu_s", seconds), ("tran_points", points)]
-    for name, value in found:
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(wave, wf.read_wrdata(folder / "blocks.dat", BLOCKS))
+
+    return cpu_post.report("blocks_post", folder, measure, (wf.MeasureError,))
 
 
 if __name__ == "__main__":

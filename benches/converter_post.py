@@ -104,6 +104,12 @@ def cycle_figures(wave, half, vref, after):
     ]
 
 
+def transfer_starts(wave, half):
+    """The start of every transfer, series (G2) and parallel (G4) state alike, in time order."""
+    time = wave["time"]
+    return np.sort(np.concatenate((wf.edges(time, wave["g2"], half, "rise"), wf.edges(time, wave["g4"], half, "rise"))))
+
+
 def reenable_figures(wave):
     """Figures of a run whose EN falls after PGOOD and rises again."""
     time, vout = wave["time"], wave["vout"]
@@ -172,17 +178,8 @@ def main():
     data, measure = CASES[case]
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     print(f"converter_post: reading {folder / data}")
-    try:
-        wave = wf.read_wrdata(folder / data, NAMES)
-        found = measure(wave)
-        seconds, points = cpu_post.figures(folder / "run.log")
-    except (wf.MeasureError, cpu_post.LogError) as error:
-        print(f"converter_post: {error}")
-        return 1
-    found += [("cpu_s", seconds), ("tran_points", points)]
-    for name, value in found:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return cpu_post.report("converter_post", folder, lambda: measure(wf.read_wrdata(folder / data, NAMES)),
+                           (wf.MeasureError,))
 
 
 if __name__ == "__main__":

@@ -31,17 +31,29 @@ def figures(log):
     return seconds, points
 
 
+def report(tool, folder, measure, errors=()):
+    """Print measure()'s figures and the deck's CPU figures, one 'name = value' a line.
+
+    measure returns a list of (name, value). When it raises one of errors, or the log
+    lacks the CPU line, the reason is printed and the result is 1.
+    """
+    try:
+        found = list(measure())
+        seconds, points = figures(Path(folder) / "run.log")
+    except (LogError, *errors) as error:
+        print(f"{tool}: {error}")
+        return 1
+    found.append(("cpu_s", seconds))
+    if points is not None:
+        found.append(("tran_points", points))
+    for name, value in found:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        seconds, points = figures(folder / "run.log")
-    except LogError as error:
-        print(f"cpu_post: {error}")
-        return 1
-    print(f"cpu_s = {seconds:.6g}")
-    if points is not None:
-        print(f"tran_points = {points}")
-    return 0
+    return report("cpu_post", folder, list)
 
 
 if __name__ == "__main__":
