@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := sc_switch clkgen preamp latch bias lvlshift
 BUILT := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist clean setup test converter blocks crossings
+.PHONY: all netlist clean setup test converter blocks crossings model-records
 
 all: $(BUILT) logic
 
@@ -49,6 +49,20 @@ blocks: setup all
 	$(PYTHON) benches/blocks_post.py $(BLOCKS_RUN)/tt_iload_0.0002_vdd_3.0 > build/blocks_200.txt
 	$(PYTHON) benches/blocks_table.py build/blocks_0.txt build/blocks_200.txt doc/block_currents.rst
 
+# Record, with the model, the sweeps of cell voltage and load and the rail error with the
+# worst residual of the 10 calibration seeds, into doc/model_sweep.csv and doc/model_records.rst
+RECORDS := build/records
+model-records: setup all
+	@rm -rf $(RECORDS)
+	@echo "model-records: block runs at every corner (log in $(RECORDS)/blocks.log)"
+	@mkdir -p $(RECORDS)
+	@signoff sim -j $(or $(JOBS),3) signoff/bafsc.toml model_record --corner tt,ss_cold,ff_hot \
+	  --out $(RECORDS)/blocks > $(RECORDS)/blocks.log 2>&1 || true
+	@echo "model-records: calibration, 10 seeds at every corner (log in $(RECORDS)/calibration.log)"
+	@signoff sim -j $(or $(JOBS),3) signoff/bafsc.toml calibration --samples 10 \
+	  --out $(RECORDS)/calibration > $(RECORDS)/calibration.log 2>&1 || true
+	$(PYTHON) model/records.py write $(RECORDS) doc/model_sweep.csv doc/model_records.rst
+
 # Run each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: setup all
 	CROSSINGS_JOBS=$(or $(JOBS),2) $(PYTHON) crossings/run_crossings.py doc/crossings.rst
@@ -77,3 +91,4 @@ clean:
 -include gmid/gmid.mk
 -include rtl/logic.mk
 -include layout/layout.mk
+-include flow/flow.mk

@@ -36,6 +36,7 @@ ren en_src en 50
 
 .save v(timer) v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4)
 + v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top)
++ v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 
 * Time step limited to 0.5 ns, see doc/failures.rst
 .tran 2n {tstop} 0 0.5n uic
@@ -46,5 +47,6 @@ stop when v(timer) > $&tafterc
 run
 rusage time tranpoints
 wrdata converter.dat v(vbat) v(vout) i(vbat) v(pgood) v(en) v(clk) v(vref) v(xdut.g2) v(xdut.g4) v(xdut.xsw.cb) v(xdut.calv) i(vsense) i(vload) v(cap_top)
+wrdata trim.dat v(vbat) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 .endc
 .end

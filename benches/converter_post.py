@@ -90,9 +90,11 @@ def cycle_figures(wave, half, vref, after):
     efficiency = wf.efficiency(time, wave["vbat"], -wave["ibat"], vout, wave["iload"], wave["vcap"], COUT,
                                start, stop)
     low = wf.troughs(time, vout, closed)
+    error = wf.mean(time, vout, start, stop) - vref
     return [
         ("eff_pct", 100 * efficiency),
-        ("rail_err_mv", abs(wf.mean(time, vout, start, stop) - vref) * 1e3),
+        ("rail_err_mv", abs(error) * 1e3),
+        ("rail_err_signed_mv", error * 1e3),
         ("ripple_mv", wf.peak_to_peak(time, vout, start, stop) * 1e3),
         ("trough_spread_mv", (low.max() - low.min()) * 1e3),
         ("turn_on_ns", turn_on * 1e9),

@@ -111,7 +111,7 @@ the pending list (signoff/pending).
        worst residual may never reach the converter.
      - The converter's seeds are the calibration bench's first four. The model
        records the rail error with the worst residual of the 10 seeds.
-     - The model and its record are not built yet.
+     - make model-records (doc/model_records.rst), from the model.
    * - SR1
      - serious
      - At 3.2 V, cap wcs, +12 mV offset before calibration and almost no
@@ -267,19 +267,21 @@ Review of the revised plan
      - serious
      - A model bench with a search of its own can end one code away from the
        transistor run's.
-     - The model is to read the final code from its transistor run and take
-       that code's trip point from a DC copy.
-     - Row model_agreement. The model bench is not built yet (pending).
+     - The model bench reads the final code from its transistor run and takes
+       that code's trip point from a DC copy of the preamplifier.
+     - Row model_agreement at every corner (model/bench.py).
    * - PR4
      - serious
      - A logic bench that demands the nearest code fails a correct design
        near a threshold.
      - Nearest code only where the trip point is 3 sigma from every
        threshold, either neighbour elsewhere.
-     - Row logic_bench. The logic bench is not built yet (pending).
+     - Row logic_bench (rtl/bafsc_cal_tb.sv), with its boundary sweep and
+       forced wrong decisions.
    * - PR5
      - serious
      - With preamp and latch extracted, a schematic slip there moves no
        figure, and sc_switch has no short bench.
      - A planted slip in sc_switch caught by a row on the model's ripple.
-     - Not built yet, it comes with the model (pending).
+     - Fault tests/faults/sc_switch_double_cfly.patch, caught by the row
+       model_ripple at tt.

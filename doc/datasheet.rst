@@ -1,0 +1,993 @@
+bafsc datasheet
+===============
+
+bafsc is a 2:1 switched-capacitor step-down converter macro on IHP SG13G2. It
+makes a 1.1 V always-on rail from a coin cell of 2.6 to 3.2 V and delivers up
+to 200 uA from -20 to 85 C. A 92 pF flying capacitor is charged in series with
+the rail and then discharged in parallel with it. Left alone, this would take
+the rail to half the cell voltage, so the macro regulates by pulse frequency:
+at each edge of the 4 MHz clock a StrongARM latch behind a preamplifier
+compares the rail with VREF, and the switch cell fires a transfer only when
+the rail is below it. At every enable the macro calibrates the comparator's
+offset with a 5-bit trim DAC and then asserts PGOOD, which releases your load.
+
+Every analog block is built in transistors from the kit's sg13_hv devices,
+resistors and capacitors. The preamplifier with its trim DAC and the latch are
+drawn in Magic. The calibration logic is synthesisable SystemVerilog.
+
+Blocks
+------
+
+::
+
+    cell domain, VBAT 2.6 to 3.2 V (sg13_hv)                      rail domain, VOUT
+    EN ──► bias ──── VBP, BIASOK ─────────────────┐
+    VREF, VOUT ──► preamp + trim DAC ── OUTP/OUTN ──► latch ── DEC ──┐
+                     ▲ CALV, TRIM[4:0]       EVAL ▲                   │
+    CLK ──► clkgen: edge detector, fire flop, ────┘ ◄─────────────────┤
+            READY, non-overlap, drivers ── G1..G4 ──► sc_switch (S1..S4, Cfly) ──► VOUT
+                     ▲ CALV                                           │
+            lvlshift ◄── CAL_R, TRIM_R[4:0], BLEED_R ── bafsc_cal ────┘──► PGOOD
+                     ──► CLK_R, DEC_R, RSTN_R ──────►  (SystemVerilog)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Block
+     - Contents
+   * - sc_switch
+     - S1 to S4 and the 92 pF flying capacitor (cap_cmim), in series to
+       charge and in parallel to discharge into VOUT
+   * - clkgen
+     - Edge detector that makes EVAL after each CLK edge, CALV resampling,
+       phase flop, READY flag, non-overlap and switch drivers
+   * - preamp
+     - PMOS input pair, NMOS loads, input switches for calibration, 5-bit
+       steering trim DAC and a half-step unit that is active only during the
+       search (drawn)
+   * - latch
+     - PMOS-input StrongARM latch and SR latch (drawn)
+   * - bias
+     - Beta multiplier on a poly resistor, with start-up, power-down and
+       BIASOK
+   * - lvlshift
+     - Up-shifters for CAL and TRIM, held at mid-code until release,
+       down-shifters for CLK, DEC and reset, and the 200 uA bleed on VOUT
+   * - bafsc_cal
+     - Successive-approximation search with a majority of three decisions a
+       bit, the bleed after calibration, and PGOOD
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 62
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VBAT
+     - supply
+     - 2.6 to 3.2 V
+     - Cell
+   * - VSS
+     - supply
+     - 0
+     - Ground
+   * - VOUT
+     - inout
+     - 1.1 V
+     - Rail output and the comparator's sense input
+   * - VREF
+     - input
+     - 1.1 V
+     - Reference, high impedance
+   * - CLK
+     - input
+     - 0 / VBAT
+     - 4 MHz clock from the always-on oscillator
+   * - EN
+     - input
+     - 0 / VBAT
+     - Enable, active high, taken as a level. Each rise starts a start-up
+       and a calibration.
+   * - PGOOD
+     - output
+     - 0 / VOUT
+     - Asserted once calibration is done and the rail has been bled to its
+       threshold. It releases the load.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Quantity
+     - Range
+   * - Cell voltage (VBAT)
+     - 2.6 to 3.2 V
+   * - Temperature
+     - -20 to 85 C
+   * - Load on VOUT, connected only while PGOOD is high
+     - 0 to 200 uA
+   * - Reference (VREF), settled before EN rises
+     - 1.1 V
+   * - Clock (CLK), settled before EN rises
+     - 4 MHz
+   * - Capacitor on VOUT, with which every figure below was simulated
+     - 4.7 nF with 0.1 ohm ESR
+
+The sign-off holds the macro at three corners. Rows that name a cell voltage
+of their own run at that voltage at every corner. Seeded rows draw device
+mismatch with fixed seeds, 1 to 4 for the converter rows, which share their
+runs, and 1 to 10 for the calibration bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Temperature
+     - Cell
+     - Resistors, capacitors and HBT
+   * - tt
+     - typical
+     - 27 C
+     - 3.0 V
+     - typical
+   * - ss_cold
+     - slow
+     - -20 C
+     - 2.6 V
+     - wcs
+   * - ff_hot
+     - fast
+     - 85 C
+     - 3.2 V
+     - bcs
+
+Using the macro
+---------------
+
+Power-up and enable
+~~~~~~~~~~~~~~~~~~~
+
+Apply the cell, VREF and CLK before you raise EN. EN is taken as a level, and
+each rise starts a start-up and a calibration, so EN must rise only once VREF
+and CLK have settled. The macro cannot tell a reference that is still rising
+from a valid one, and its logic leaves reset on two "above" decisions against
+it. If you tie EN to the cell, VREF and CLK must settle before BIASOK rises,
+which takes about 1 us after the cell reaches 2.6 V.
+
+A start-up runs as follows:
+
+1. EN rises. The bias starts and BIASOK follows. Until READY the trim is held
+   at mid-code (10000), and transfers fire from two clocks after BIASOK.
+2. The rail rises from zero. Two consecutive "above" decisions set READY,
+   which releases the logic's reset.
+3. The logic raises CAL, which ties the preamplifier's inputs to VREF, and
+   searches from the MSB. Each bit takes three decisions and keeps the
+   majority. No transfer fires while CALV is high, nor on the first decision
+   after it falls.
+4. The logic drops CAL, discards two decisions and turns on a 200 uA bleed on
+   VOUT. The first "below" decision, at either clock edge, turns the bleed off
+   and asserts PGOOD.
+
+The time from EN to PGOOD with the rail in its band is the row ``startup``
+below. A cell ramp with EN tied high and a power-up in a wrong state are held
+by the rows ``cellramp_pgood`` and ``forced_start_pgood``.
+
+Pull EN low to stop the macro. This resets READY, the logic and PGOOD, turns
+every switch off and powers the bias down. The next rise of EN calibrates the
+comparator again (row ``reenable_pgood``).
+
+Reference
+~~~~~~~~~
+
+VREF sets the rail. The preamplifier compares it with VOUT, and during the
+search both of its inputs are tied to VREF, so the trim cancels the offset
+at the reference itself. VREF is a high-impedance input. The benches drive it
+through 2 kohm.
+
+Clock
+~~~~~
+
+CLK comes from your always-on oscillator at 4 MHz, with levels of 0 and VBAT.
+The comparator decides after both edges, 125 ns apart, and a decision of
+"below" fires one transfer. The benches drive CLK through 50 ohm.
+
+PGOOD and the load
+~~~~~~~~~~~~~~~~~~
+
+PGOOD rises once calibration is done and the bleed has brought the rail down
+to VREF. Its high level is VOUT. Keep your load off VOUT until PGOOD rises,
+and draw at most 200 uA after that. The benches connect their load only while
+PGOOD is high, and they count the calibration logic's own current from the
+rail as about 3 uA (a 367 kohm resistor on VOUT).
+
+Place a 4.7 nF capacitor on VOUT. Every figure below was simulated with that
+capacitor and an ESR of 0.1 ohm. The ripple is the step of one transfer, one
+decision window of droop and the ESR spike.
+
+At light load only the bleed pulls the rail down after calibration. The rows
+``startup_light_load`` and ``pgood_rail_light_load`` hold the start-up at
+2 uA, and the rows ending in ``_offset`` hold it with a bench offset of 9 trim
+steps before calibration.
+
+Electrical characteristics
+--------------------------
+
+The table lists every row of the sign-off, with the source of its figure:
+
+- transistors, extracted core: the whole macro, with the bias, clock
+  generator, switch cell and level shifters simulated from their schematics
+  and the preamplifier and latch from their extracted layouts (capacitance
+  only). The calibration logic runs in Icarus through ngspice's d_cosim.
+- extracted block: the drawn preamplifier or latch alone, extracted.
+- model: the Python model of rail error and ripple.
+- RTL in Icarus, and routed logic: the calibration logic on its own.
+
+Loaded figures (efficiency, mean rail error and ripple) are taken over whole
+transfer cycles, from the start of a series state to the start of the first
+series state at least 5 us later, with the output capacitor's change of
+energy added to the delivered energy. Stretch rows are printed and gate
+nothing. A corner at which a row does not run reads "not run", and the
+reasons follow the table.
+
+.. datasheet-table-start
+
+This table is generated by doc/datasheet.py from the sign-off's values of the CI
+run of commit e620ddc (sign-off verdicts: bafsc OPEN, preamp PASS, latch PASS).
+The limit and unit of each row come from the sign-off configuration
+(signoff/bafsc.toml, signoff/preamp.toml and signoff/latch.toml). Each corner
+gives the worst value, with its cell voltage, load or seed where the corner
+holds several. Rows with seeds also give the median (typ.) and the best value of
+the corner. A row with no limit counts the value farthest from zero as its
+worst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 5 13 13 13 10 10
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Status
+   * - ``function_typical``
+
+       Rail held within 2 % at 200 uA after start-up, typical corner
+     - at most 22
+     - mV
+     - 2.003
+     - not run
+     - not run
+     - transistors, extracted core
+     - met
+   * - ``function_corners``
+
+       Rail held within 2 % at 200 uA after start-up, every corner, cell 2.6 and 3.2 V, every seed
+     - at most 22
+     - mV
+     - | 5.005 (vdd=3.2, sample 2)
+       | typ. 2.762
+       | best 0.8122
+     - | 6.373 (vdd=3.2, sample 2)
+       | typ. 3.731
+       | best 0.4683
+     - | 4.105 (vdd=3.2, sample 3)
+       | typ. 2.461
+       | best 1.857
+     - transistors, extracted core
+     - met
+   * - ``rail_error``
+
+       Mean rail error after calibration, 200 uA, cell 2.6 and 3.2 V, worst of the seeds
+     - at most 20
+     - mV
+     - | 5.005 (vdd=3.2, sample 2)
+       | typ. 2.762
+       | best 0.8122
+     - | 6.373 (vdd=3.2, sample 2)
+       | typ. 3.731
+       | best 0.4683
+     - | 4.105 (vdd=3.2, sample 3)
+       | typ. 2.461
+       | best 1.857
+     - transistors, extracted core
+     - met
+   * - ``offset_after``
+
+       Comparator offset after calibration, each seed
+     - at most 3
+     - mV
+     - | 0.7875 (sample 10)
+       | typ. 0.6247
+       | best 0.1495
+     - | 0.773 (sample 10)
+       | typ. 0.3125
+       | best 0.1485
+     - | 0.787 (sample 1)
+       | typ. 0.4745
+       | best 0.15
+     - transistors, extracted core
+     - met
+   * - ``efficiency``
+
+       Efficiency at 200 uA, cell 3.0 V
+     - at least 55
+     - %
+     - 61.83
+     - 62.9
+     - 60.11
+     - transistors, extracted core
+     - met
+   * - ``ripple``
+
+       Rail ripple at 200 uA, cell 3.2 V, peak to peak, every seed
+     - at most 30
+     - mV
+     - | 22.37 (vdd=3.2, sample 1)
+       | typ. 21.03
+       | best 20.82
+     - | 24.04 (vdd=3.2, sample 4)
+       | typ. 22.37
+       | best 20.3
+     - | 20.46 (vdd=3.2, sample 4)
+       | typ. 20.25
+       | best 19.95
+     - transistors, extracted core
+     - met
+   * - ``startup``
+
+       Enable to calibration done and rail within 2 %, cell 2.6 and 3.2 V, every seed
+     - at most 25
+     - us
+     - | 12.9 (vdd=2.6, sample 1)
+       | typ. 12.03
+       | best 10.9
+     - | 12.4 (vdd=2.6, sample 1)
+       | typ. 11.53
+       | best 10.65
+     - | 13.9 (vdd=2.6, sample 1)
+       | typ. 12.53
+       | best 11.4
+     - transistors, extracted core
+     - met
+   * - ``controller_current``
+
+       Controller current from the cell at 3.0 V, no load (mean over a window with no transfer)
+     - at most 30
+     - uA
+     - 10.27
+     - not run
+     - not run
+     - transistors, extracted core
+     - met
+   * - ``offset_before``
+
+       Comparator offset before calibration (trim at mid-code), each seed; printed only
+     - no limit
+     - mV
+     - | -3.918 (sample 2)
+       | typ. 1.14
+       | best 1.111
+     - | -4.158 (sample 2)
+       | typ. 0.9255
+       | best 0.8905
+     - | 6.066 (sample 3)
+       | typ. -0.1787
+       | best 1.022
+     - transistors, extracted core
+     - printed (stretch)
+   * - ``efficiency_low_cell``
+
+       Efficiency at 200 uA, cell 2.6 V, typical
+     - at least 65
+     - %
+     - 69.7
+     - not run
+     - not run
+     - transistors, extracted core
+     - met (stretch)
+   * - ``noise``
+
+       Comparator input-referred noise, an estimate from .noise
+     - at most 0.5
+     - mV
+     - 0.1319
+     - 0.1267
+     - 0.14
+     - transistors, extracted core
+     - met (stretch)
+   * - ``bias_startup``
+
+       Bias within 5 % of its final current after enable or a cell ramp
+     - at most 3
+     - us
+     - 0.5904
+     - 0.6351
+     - 0.5619
+     - transistors, extracted core
+     - met
+   * - ``model_agreement``
+
+       Model against transistors: mean rail error at 200 uA, same corner
+     - at most 5
+     - mV
+     - not measured
+     - not measured
+     - not measured
+     - model
+     - not measured (pending)
+   * - ``logic_bench``
+
+       Self-checking bench around the model of the calibration logic: failures
+     - at most 0
+     - -
+     - not measured
+     - not run
+     - not run
+     - RTL in Icarus
+     - not measured (pending)
+   * - ``logic_reset``
+
+       Reset test in Icarus: outputs unknown after reset
+     - at most 0
+     - -
+     - not measured
+     - not run
+     - not run
+     - RTL in Icarus
+     - not measured (pending)
+   * - ``logic_setup_slack``
+
+       Routed logic, worst setup slack at the slow and fast Liberty corners, 5 % derate
+     - at least 0
+     - ns
+     - not measured
+     - not run
+     - not run
+     - routed logic, OpenROAD
+     - not measured (pending)
+   * - ``logic_hold_slack``
+
+       Routed logic, worst hold slack at the slow and fast Liberty corners, 5 % derate
+     - at least 0
+     - ns
+     - not measured
+     - not run
+     - not run
+     - routed logic, OpenROAD
+     - not measured (pending)
+   * - ``logic_route``
+
+       Routed logic: routing and design-rule violations
+     - at most 0
+     - -
+     - not measured
+     - not run
+     - not run
+     - routed logic, OpenROAD
+     - not measured (pending)
+   * - ``efficiency_margin``
+
+       Efficiency at 200 uA, cell 3.0 V, with the margin the block budgets give
+     - at least 58
+     - %
+     - 61.83
+     - 62.9
+     - 60.11
+     - transistors, extracted core
+     - met
+   * - ``cb_min_cycles``
+
+       Lowest voltage on CB over the run, start-up included, cell 2.6 and 3.2 V, every seed
+     - at least -0.3
+     - V
+     - | -0.1974 (vdd=3.2, sample 4)
+       | typ. -0.1761
+       | best -0.1553
+     - | -0.1731 (vdd=3.2, sample 4)
+       | typ. -0.1549
+       | best -0.1374
+     - | -0.2187 (vdd=3.2, sample 4)
+       | typ. -0.1941
+       | best -0.17
+     - transistors, extracted core
+     - met
+   * - ``cb_min_mid_cell``
+
+       Lowest voltage on CB over the run, start-up included, cell 3.0 V
+     - at least -0.3
+     - V
+     - -0.1817
+     - -0.1596
+     - -0.2009
+     - transistors, extracted core
+     - met
+   * - ``cb_min_light_load``
+
+       Lowest voltage on CB over the run, 2 uA load, cell 3.2 V
+     - at least -0.3
+     - V
+     - not run
+     - -0.1708
+     - -0.215
+     - transistors, extracted core
+     - met
+   * - ``cb_min_mode_change``
+
+       Lowest voltage on CB through a re-enable
+     - at least -0.3
+     - V
+     - not run
+     - -0.1371
+     - -0.215
+     - transistors, extracted core
+     - met
+   * - ``cb_min_cell_ramp``
+
+       Lowest voltage on CB through a cell ramp
+     - at least -0.3
+     - V
+     - not run
+     - -0.06778
+     - -0.0778
+     - transistors, extracted core
+     - met
+   * - ``reenable_rail_max``
+
+       Highest rail from EN falling after PGOOD until 1 us after PGOOD returns
+     - at most 1.15
+     - V
+     - not run
+     - 1.108
+     - 1.128
+     - transistors, extracted core
+     - met
+   * - ``reenable_pgood``
+
+       PGOOD back after EN returns high, from EN rising
+     - at most 25
+     - us
+     - not run
+     - 7.547
+     - 7.796
+     - transistors, extracted core
+     - met
+   * - ``cellramp_pgood``
+
+       PGOOD after a cell ramp from 0 in 10 us with EN tied high, from the cell reaching its final voltage
+     - at most 25
+     - us
+     - not run
+     - 8.913
+     - 7.163
+     - transistors, extracted core
+     - met
+   * - ``forced_start_pgood``
+
+       PGOOD from power-up with READY, CALV and BIASOK starting high, cell up and EN tied high
+     - at most 25
+     - us
+     - not run
+     - 12.6
+     - not run
+     - transistors, extracted core
+     - met
+   * - ``cb_min_forced_start``
+
+       Lowest voltage on CB through the forced start
+     - at least -0.3
+     - V
+     - not run
+     - -0.1379
+     - not run
+     - transistors, extracted core
+     - met
+   * - ``startup_light_load``
+
+       Enable to calibration done and rail within 2 %, cell 3.2 V, 2 uA load
+     - at most 25
+     - us
+     - not run
+     - 10.65
+     - 11.4
+     - transistors, extracted core
+     - met
+   * - ``pgood_rail_light_load``
+
+       Rail error when PGOOD rises, cell 3.2 V, 2 uA load
+     - at most 22
+     - mV
+     - not run
+     - 1.842
+     - 5.119
+     - transistors, extracted core
+     - met
+   * - ``startup_light_load_offset``
+
+       Enable to calibration done and rail within 2 %, cell 3.2 V, 2 uA load, bench offset of 9 trim steps
+     - at most 25
+     - us
+     - not run
+     - 11.15
+     - not run
+     - transistors, extracted core
+     - met
+   * - ``pgood_rail_light_load_offset``
+
+       Rail error when PGOOD rises, cell 3.2 V, 2 uA load, bench offset of 9 trim steps
+     - at most 22
+     - mV
+     - not run
+     - 3.817
+     - not run
+     - transistors, extracted core
+     - met
+   * - ``offset_after_boundary``
+
+       Comparator offset after calibration with a total offset 0.05 step either side of a rounding boundary, no mismatch
+     - at most 3
+     - mV
+     - not run
+     - not run
+     - 1.099 (offset_steps=1.45)
+     - transistors, extracted core
+     - met
+   * - ``model_ripple``
+
+       Model: rail ripple at 200 uA, typical corner, cell 3.0 V, peak to peak
+     - at most 30
+     - mV
+     - not measured
+     - not run
+     - not run
+     - model
+     - not measured
+   * - ``preamp_gain``
+
+       Preamplifier differential gain at its balance point, trim at mid-code, latch in reset as the load
+     - at least 10
+     - -
+     - 13.06
+     - 12.36
+     - 13.72
+     - extracted block
+     - met
+   * - ``preamp_bandwidth``
+
+       Preamplifier -3 dB bandwidth at its balance point with the latch as the load, so that it settles well within the 125 ns between decisions
+     - at least 5
+     - MHz
+     - 7.939
+     - 7.603
+     - 8.253
+     - extracted block
+     - met
+   * - ``latch_decision``
+
+       Latch decision time at 1 mV on its inputs, from EVAL rising to DEC, the slower of the two signs
+     - at most 10
+     - ns
+     - 8.006
+     - 9.874
+     - 8.121
+     - extracted block
+     - met
+
+Rows run at fewer corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Row
+     - Corners
+     - Reason
+   * - ``function_typical``
+     - tt
+     - the main function alone at the typical corner; the row function_corners holds it at every corner
+   * - ``controller_current``
+     - tt
+     - the specification states the controller current at the typical corner only
+   * - ``efficiency_low_cell``
+     - tt
+     - the specification states this stretch figure at the typical corner only
+   * - ``logic_bench``
+     - tt
+     - the logic bench runs in Icarus, where no ngspice corner bears on it
+   * - ``logic_reset``
+     - tt
+     - the reset test runs in Icarus, where no ngspice corner bears on it
+   * - ``logic_setup_slack``
+     - tt
+     - the flow times its own slow and fast Liberty corners; no ngspice corner bears on it
+   * - ``logic_hold_slack``
+     - tt
+     - the flow times its own slow and fast Liberty corners; no ngspice corner bears on it
+   * - ``logic_route``
+     - tt
+     - the flow's router and its checks; no ngspice corner bears on them
+   * - ``cb_min_light_load``
+     - ss_cold, ff_hot
+     - the light-load start-up runs at these two corners
+   * - ``cb_min_mode_change``
+     - ss_cold, ff_hot
+     - the re-enable runs at these two corners
+   * - ``cb_min_cell_ramp``
+     - ss_cold, ff_hot
+     - the cell ramp runs at these two corners
+   * - ``reenable_rail_max``
+     - ss_cold, ff_hot
+     - the slow corner at 2.6 V and the fast corner at 3.2 V bound the re-enable
+   * - ``reenable_pgood``
+     - ss_cold, ff_hot
+     - the slow corner at 2.6 V and the fast corner at 3.2 V bound the re-enable
+   * - ``cellramp_pgood``
+     - ss_cold, ff_hot
+     - the slow corner at 2.6 V and the fast corner at 3.2 V bound the cell ramp
+   * - ``forced_start_pgood``
+     - ss_cold
+     - the slowest start; one run shows the reset clears a wrong power-up state
+   * - ``cb_min_forced_start``
+     - ss_cold
+     - the forced start runs at this corner only
+   * - ``startup_light_load``
+     - ss_cold, ff_hot
+     - cap wcs at ss_cold gives the largest last step and the weakest bleed; ff_hot is the other extreme
+   * - ``pgood_rail_light_load``
+     - ss_cold, ff_hot
+     - cap wcs at ss_cold gives the largest last step and the weakest bleed; ff_hot is the other extreme
+   * - ``startup_light_load_offset``
+     - ss_cold
+     - cap wcs at ss_cold gives the largest last step before calibration and the weakest bleed
+   * - ``pgood_rail_light_load_offset``
+     - ss_cold
+     - cap wcs at ss_cold gives the largest last step before calibration and the weakest bleed
+   * - ``offset_after_boundary``
+     - ff_hot
+     - ff_hot has the widest trim step, where a search that rounds down leaves up to 1.5 steps
+   * - ``model_ripple``
+     - tt
+     - one corner is enough to show the model moving with its block runs, and a fault reruns only this run
+
+.. datasheet-table-end
+
+Curves
+------
+
+.. datasheet-curves-start
+
+The curves are drawn by doc/datasheet.py from the converter and calibration runs
+of the CI run of commit e620ddc, which simulate the macro in transistors with
+the preamplifier and latch extracted.
+
+.. figure:: efficiency.png
+   :alt: Efficiency against cell voltage at each corner
+
+   Efficiency at 200 uA against cell voltage (transistors, extracted core, CI
+   run of commit e620ddc). Dots are seeds, open diamonds are runs without
+   mismatch, and the lines join the medians.
+
+.. figure:: offset.png
+   :alt: Comparator offset before and after calibration for each seed
+
+   Comparator offset before calibration (trim at mid-code) and after it, for
+   each seed of the calibration bench (transistors, extracted core, CI run of
+   commit e620ddc).
+
+The model's curves of rail error and ripple are not drawn, because no model
+sweep was given.
+
+.. datasheet-curves-end
+
+.. figure:: startup.png
+   :alt: Rail, EN, CALV and PGOOD from enable to regulation
+
+   Start-up at tt, 3.0 V and 200 uA, from the run of ``make converter``
+   (transistors, extracted core), drawn by benches/plot_startup.py. The
+   title names the run folder.
+
+.. figure:: layout.png
+   :alt: Layouts of the preamplifier and the latch
+
+   The preamplifier with its trim DAC (left) and the latch (right), drawn by
+   layout/preamp.tcl and layout/latch.tcl and plotted by ``make layout-plot``.
+
+Block currents
+--------------
+
+Each block's current from the cell at tt and 3.0 V, from two runs of ``make
+blocks`` (benches/blocks.sp, the macro wired block by block with an ammeter in
+each block's VBAT, the preamplifier and latch extracted, the other blocks
+from their schematics). The no-load column is a window of whole clock cycles
+with no transfer, and the 200 uA column a window of whole transfer cycles.
+The budgets are 10 uA for the cell in all at no load, and 5 pJ a transfer for
+the clock generator with the switch gates.
+
+.. include:: block_currents.rst
+
+CPU time
+--------
+
+Every deck prints its own CPU time as cpu_s, which is ngspice's analysis time
+of the run. It leaves out the post scripts, the netlisting and the runs of
+the planted faults. The converter, calibration and mode-change decks limit the
+time step to 0.5 ns and run with reltol 3e-4 and a 0.3 fF shunt capacitance
+on every node, because larger steps let a Newton iterate diverge in the PSP
+model (Design failures, section "Converter stops at the end of EVAL"). A run
+costs about one evaluation of each of the macro's PSP transistors at every
+Newton iteration.
+
+.. datasheet-cpu-start
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 22 22 18
+
+   * - Bench
+     - Runs
+     - Least CPU of a run (s)
+     - Greatest CPU of a run (s)
+     - CPU in all (min)
+   * - converter
+     - 29
+     - 186
+     - 311
+     - 131.1
+   * - lightload
+     - 3
+     - 180
+     - 185
+     - 9.1
+   * - reenable
+     - 2
+     - 274
+     - 287
+     - 9.3
+   * - cellramp
+     - 2
+     - 206
+     - 224
+     - 7.2
+   * - forced
+     - 1
+     - 172
+     - 172
+     - 2.9
+   * - noise
+     - 3
+     - 0.101
+     - 0.168
+     - under 0.1
+   * - bias_start
+     - 3
+     - 0.678
+     - 0.679
+     - under 0.1
+   * - calibration
+     - 32
+     - 54.3
+     - 66.4
+     - 31.9
+   * - preamp_gain
+     - 3
+     - 0.608
+     - 0.858
+     - under 0.1
+   * - latch_decision
+     - 3
+     - 8.6
+     - 9.79
+     - 0.5
+   * - In all
+     - 81
+     -
+     -
+     - 192.0
+
+The configuration also holds ``blocks``, ``model``, ``logic_sim``,
+``logic_reset`` and ``logic_flow``, with no run in this sign-off.
+
+.. datasheet-cpu-end
+
+Known limits
+------------
+
+Two limits of the design have no fix in this release.
+
+A comparator stuck at "below" fires a transfer at every clock edge and pumps
+the rail toward half the cell voltage, up to 1.6 V from a 3.2 V cell. The
+macro has no over-voltage guard, so your load must either tolerate that or
+protect itself.
+
+PGOOD means that calibration is done. It does not watch the rail afterwards,
+and it stays high whatever the rail does until EN falls. If your system needs
+to know that the rail is in its band, it must watch VOUT itself.
+
+Three measured figures fall short of a budget or of a row's limit outside
+the sign-off corners: the controller current at no load and the clock
+generator's energy a transfer (see Block currents above), and the latch's
+decision time at fast transistors, 85 C and a 2.6 V cell (Crossings, section
+"Latch"). The efficiency rows, which the budgets serve, are met. The
+following items are on the pending list (signoff/pending), each with its row
+and figure where it has one.
+
+.. datasheet-pending-start
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Item
+     - Row figure
+     - Reason
+   * - ``bafsc:spec:model_agreement``
+     - ``model.gap_mv``, at most 5 mV, not measured in this run
+     - the Python model of rail error and ripple and its bench are not built yet
+   * - ``bafsc:spec:logic_bench``
+     - ``logic_sim.failures``, at most 0, not measured in this run
+     - the self-checking bench of the calibration logic is not built yet
+   * - ``bafsc:spec:logic_reset``
+     - ``logic_reset.unknown_outputs``, at most 0, not measured in this run
+     - the reset test of the calibration logic in Icarus is not built yet
+   * - ``bafsc:spec:logic_setup_slack``
+     - ``logic_flow.setup_slack_ns``, at least 0 ns, not measured in this run
+     - the OpenROAD flow of the calibration logic is not built yet
+   * - ``bafsc:spec:logic_hold_slack``
+     - ``logic_flow.hold_slack_ns``, at least 0 ns, not measured in this run
+     - the OpenROAD flow of the calibration logic is not built yet
+   * - ``bafsc:spec:logic_route``
+     - ``logic_flow.violations``, at most 0, not measured in this run
+     - the OpenROAD flow of the calibration logic is not built yet
+   * - ``model``
+     - -
+     - the Python model of rail error and ripple, fed by block runs at the corner, is not built yet
+   * - ``model_bench``
+     - -
+     - the model bench beside a transistor run of the converter is not built yet
+   * - ``dr11_worst_residual``
+     - -
+     - the record of rail error with the worst residual of the 10 calibration seeds needs the model, which is not built yet
+   * - ``logic_bench``
+     - -
+     - the self-checking bench around the model of the calibration logic is not built yet
+   * - ``reset_test``
+     - -
+     - the reset test in Icarus that fails on any unknown output is not built yet
+   * - ``flow``
+     - -
+     - the kit's OpenROAD flow of the calibration logic, by one short script, is not built yet
+   * - ``datasheet``
+     - -
+     - the datasheet with the figures, curves and the CPU time of each bench is not built yet
+   * - ``fault_circuit_model``
+     - -
+     - the planted slip in sc_switch that moves the model's packet and ripple comes with the model, which is not built yet
+   * - ``fault_logic``
+     - -
+     - the planted slip in the calibration logic comes with the logic's bench, which is not built yet
+   * - ``own_rule_script``
+     - -
+     - no own script measures LU.b and the wide-metal spacing: the sign-off's DRC runs the kit's deck on every drawn block, and its main rules LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR are exactly those two rules, and the project never re-implements a check that the sign-off makes
+   * - ``controller_current_budget``
+     - -
+     - 10.3 uA at tt, 3.0 V, no load against the 10 uA budget (extracted preamplifier and latch, make blocks, doc/block_currents.rst); the row controller_current (30 uA) and the efficiency rows are met. Attempts: the clock generator and level shifters redrawn at the rated minimum lengths (20.4 uA to 11.3 uA), the EVAL driver made a minimum inverter (to about 10.35 uA), the EVAL delay's MIM capacitor dropped for a longer rppd line and the switch drivers halved (10.3 uA). What is left is the preamplifier's 4.16 uA and the latch's 1.47 uA, both drawn, and the bias
+   * - ``gate_energy_budget``
+     - -
+     - 5.4 pJ a transfer at tt, 3.0 V, 200 uA against the 5 pJ budget (make blocks); the efficiency rows are met (60.1 % at ff_hot, 3.0 V). Attempts: S1 to S4 resized from 90, 120, 50 and 100 um to 75, 80, 35 and 150 um (about 10 pJ to 5.8 pJ), the switch drivers halved (5.4 pJ). A narrower S4 would save about 0.3 pJ but S4 holds CB above -0.3 V at start-up, and a third attempt through a softer S3 turn-on is not made
+   * - ``latch_decision_crossing``
+     - -
+     - the drawn latch decides at 1 mV in 10.89 ns at fast transistors, 85 C, 2.6 V with fast passives, and 10.85 ns with slow passives (make crossings, doc/crossings.rst), against the 10 ns of its row, which holds at the three sign-off corners (9.87 ns at ss_cold); EVAL is 20.6 ns wide there, so the converter still decides in time. Not mended yet: a faster latch needs wider or shorter devices and a redrawn layout
+
+.. datasheet-pending-end

@@ -94,10 +94,11 @@ and a missing well tie in the latch layout, caught by LVS) were caught.
 
 ## Using it
 
-You need Debian with ngspice 45, xschem, Icarus Verilog, Magic, KLayout and
-the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and `signoff`, the
-sign-off command that judges the project. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+You need Debian with ngspice 45, xschem, Icarus Verilog, Magic, KLayout,
+OpenROAD and Yosys with OpenROAD-flow-scripts under FLOW_HOME (default
+/opt/orfs/flow), the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and
+`signoff`, the sign-off command that judges the project. Only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list (signoff/pending).
 
 Run the converter once at the typical corner (3.0 V, 200 uA, drawn blocks
@@ -123,6 +124,7 @@ committed, and each says which run made it:
 | make gmid | gmid/tables, gmid/sizes.txt | gm/ID tables of the sg13_hv devices, and the sizes of the preamplifier and bias |
 | make netlist | netlist/ | The leaf netlists, which the sign-off compares with a fresh build |
 | make layout-plot | doc/layout.png | Both drawn blocks side by side |
+| make model-records | doc/model_sweep.csv, doc/model_records.rst | The model's rail error and ripple against cell voltage and load at each corner, and the rail error with the worst residual of the 10 calibration seeds |
 
 ![Start-up at the typical corner](doc/startup.png)
 
@@ -246,6 +248,11 @@ decisions against it.
 | preamp_gain | benches/preamp_gain.sp | Gain and bandwidth of the drawn preamplifier (signoff/preamp.toml) |
 | latch_decision | benches/latch_decision.sp | Decision time of the drawn latch at 1 mV (signoff/latch.toml) |
 | blocks | benches/blocks.sp | Block currents, for make blocks only |
+| model | model/bench.py | Block runs at the corner (model/packet.sp, model/trip.sp), the regulation model, and one transistor run of the converter beside it |
+| model_record | model/records.py | Block runs at four cell voltages, for make model-records only |
+| logic_sim | rtl/bafsc_cal_tb.sv | Self-checking bench of the calibration logic in Icarus |
+| logic_reset | rtl/bafsc_cal_reset_tb.sv | Reset from every reachable state, counting unknown outputs |
+| logic_flow | flow/run_flow.sh | The kit's OpenROAD flow on bafsc_cal, timed at the slow and fast Liberty corners |
 
 In loaded runs the efficiency, mean rail error and ripple are taken over
 whole transfer cycles, from the start of a series state to the start of the
@@ -275,4 +282,10 @@ TM2.bR are exactly those rules.
   each.
 - doc/failures.rst: each design failure met while building, with its cause
   and fix.
-- doc/block_currents.rst and doc/crossings.rst: the records above.
+- doc/datasheet.rst: the user guide, with the electrical characteristics by
+  corner and the curves, generated in part by doc/datasheet.py from the
+  sign-off's values.
+- doc/model.rst: the regulation model's equations and where each parameter
+  comes from.
+- doc/block_currents.rst, doc/crossings.rst and doc/model_records.rst: the
+  records above.
