@@ -61,7 +61,8 @@ model-records: setup all
 	@echo "model-records: calibration, 10 seeds at every corner (log in $(RECORDS)/calibration.log)"
 	@signoff sim -j $(or $(JOBS),3) signoff/bafsc.toml calibration --samples 10 \
 	  --out $(RECORDS)/calibration > $(RECORDS)/calibration.log 2>&1 || true
-	$(PYTHON) model/records.py write $(RECORDS) doc/model_sweep.csv doc/model_records.rst
+	$(PYTHON) model/records.py write $(RECORDS) doc/model_sweep.csv doc/model_records.rst \
+	  "run at commit $$(git describe --always --dirty)"
 
 # Run each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: setup all

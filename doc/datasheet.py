@@ -609,7 +609,7 @@ def calibration_points(signoff, config):
 def read_model(path, corners):
     """The model sweep, by corner, as lists of (vbat, iload, rail error, ripple)."""
     with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
+        lines = list(csv.reader(line for line in handle if not line.startswith("#")))
     if not lines or [cell.strip() for cell in lines[0]] != MODEL_HEADER:
         raise DatasheetError(f"{path}: header is not {','.join(MODEL_HEADER)}")
     sweep = {}

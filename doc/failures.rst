@@ -311,5 +311,86 @@ takes 10.89 ns to decide at 1 mV (10.85 ns with slow passives), against the
 crossing gives 8.1 ns, and slow transistors at -20 C and 2.6 V give 9.9 ns, so
 the low cell voltage together with the heat is what slows it; the cause was not
 analysed further. EVAL is still about 20.6 ns wide there, so the converter
-decides in time. The latch is not redrawn yet, and the case is on the pending
-list.
+decides in time. The next section gives the cause and the redrawn latch.
+
+Latch output path at the rated minimum lengths
+----------------------------------------------
+
+The slow decision at fast and hot, 2.6 V came from long devices at the minimum
+width, which have little overdrive at 2.6 V and 85 C. A probe of the decision
+deck at ff_hot_2v6 on the old extracted latch put 7.4 ns between EVAL rising
+through half the cell voltage and O1 doing the same, and another 3.5 ns
+through the output inverters, the SR latch and the buffer to DEC.
+
+The clock inverter, the output inverters, the SR latch and the buffers now use
+the rated minimum lengths (nmos 0.6 um, pmos 0.5 um) at their old widths. The
+pmos of the output inverters only restore S1B and S2B in reset, so they went
+from 0.5 um to 0.3 um wide to load O1 and O2 less. The StrongARM core keeps
+L 1 um. With the same probe on the new extracted latch, O1 rises 5.8 ns after
+EVAL and DEC follows 1.3 ns later.
+
+The decision times below come from the extracted layout, on the bench
+latch_decision. The sign-off corners were run with ``signoff run
+signoff/latch.toml`` and the crossings with ``signoff sim crossings/latch.toml
+latch_decision --samples 0``. The figures before the change are from the same
+command on the old layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (ns)
+     - After (ns)
+   * - tt
+     - 8.01
+     - 5.20
+   * - ss_cold
+     - 9.87
+     - 6.84
+   * - ff_hot
+     - 8.12
+     - 5.15
+   * - ff_hot_2v6
+     - 10.89
+     - 7.15
+   * - ff_wcs_2v6
+     - 10.85
+     - 7.11
+   * - ss_cold_2v6
+     - 9.87
+     - 6.84
+   * - ss_bcs_2v6
+     - 9.93
+     - 6.88
+   * - ss_bcs_3v2
+     - 6.79
+     - 4.42
+   * - ff_wcs_3v2
+     - 8.10
+     - 5.14
+
+The input pair is unchanged (W 0.6 um, L 1 um), so its Vth difference keeps a
+sigma of 8.2 mV, or 0.68 mV at the preamplifier's input with its gain of 12.
+The preamplifier's rows do not move (``signoff run signoff/preamp.toml``,
+extracted preamplifier with the schematic latch in reset as its load). The
+gain is 13.06, 12.36 and 13.73 and the bandwidth 7.94, 7.60 and 8.25 MHz at
+tt, ss_cold and ff_hot, the same to every printed digit as with the old latch
+netlist in the same decks.
+
+The latch's mean supply current over the two timed decisions of the decision
+deck, on the extracted latch, fell from 2.33 to 2.11 uA at tt (1.81 to 1.59 uA
+at ss_cold, 2.73 to 2.53 uA at ff_hot). Every decision in that deck is at
+1 mV, so it reads higher than the converter's no-load figure. Scaled by the
+same ratio, the 1.47 uA of doc/block_currents.rst would become about 1.33 uA,
+but make blocks has not been run again.
+
+A core at the rated minimum lengths was tried first, on the schematic with the
+old layout's wiring capacitance added. In a copy of the decision deck at
+ss_cold with reltol 1e-4 (1e-5) it decided in 4.2 ns (4.5 ns), with its trip
+point 0.86 mV (0.81 mV) off. At the deck's own tolerances (Gear, reltol 1e-3)
+the decision at 1 mV followed the time steps rather than the input, the trip
+search was no longer monotonic, and the timing run found no decision. The
+same two tolerances move the trip point of the old extracted latch by 0.5 mV at
+ff_hot_2v6 and 0.3 mV at ss_cold, so the deck resolves about half a
+millivolt, and only a core that integrates for several nanoseconds stays
+within it. A faster core needs a tighter reltol in the decision deck.

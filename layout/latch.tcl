@@ -201,10 +201,11 @@ set axis 20.0
 set step 2.28
 proc place {type devices} {
   global axis step
-  set centre [expr {([llength $devices] / 4 - 1) / 2.0}]
+  set centre [expr {([llength $devices] / 5 - 1) / 2.0}]
   set i 0
-  foreach {name nets gate w} $devices {
-    mos $name $type [expr {$axis + ($i - $centre) * $step - 0.84}] $w 1 1 $nets $gate
+  foreach {name nets gate w l} $devices {
+    # Centre each device on its slot, so that twins of any length stay mirror images
+    mos $name $type [expr {$axis + ($i - $centre) * $step - (0.68 + $l) / 2}] $w $l 1 $nets $gate
     incr i
   }
 }
@@ -212,9 +213,9 @@ proc place {type devices} {
 # Core: reset switches, cross-coupled pair and the inverters that read O1 and O2
 channel VSS {S2B/S1B X1/X2 O1/O2}
 place $nmos {
-  MR1 {VSS X1} EVALB 0.3    MR3 {VSS O1} EVALB 0.3     MNS2 {VSS S2B} O2 0.3
-  M5 {O1 VSS} O2 0.5        M6 {VSS O2} O1 0.5         MNS1 {S1B VSS} O1 0.3
-  MR4 {O2 VSS} EVALB 0.3    MR2 {X2 VSS} EVALB 0.3
+  MR1 {VSS X1} EVALB 0.3 1      MR3 {VSS O1} EVALB 0.3 1       MNS2 {VSS S2B} O2 0.3 0.6
+  M5 {O1 VSS} O2 0.5 1          M6 {VSS O2} O1 0.5 1           MNS1 {S1B VSS} O1 0.3 0.6
+  MR4 {O2 VSS} EVALB 0.3 1      MR2 {X2 VSS} EVALB 0.3 1
 }
 tie VSS p
 
@@ -223,26 +224,26 @@ tie VSS p
 # a free track between them.
 channel VBAT {S2B/S1B X1/X2 LT O1/O2} {O1 - O2 - EVALB}
 place $pmos {
-  M1 {LT X1} INP 0.6        M3 {X1 O1} O2 0.5          MPS2 {VBAT S2B} O2 0.5
-  MT {VBAT LT} EVALB 0.6    MPS1 {S1B VBAT} O1 0.5     M4 {O2 X2} O1 0.5
-  M2 {X2 LT} INN 0.6
+  M1 {LT X1} INP 0.6 1          M3 {X1 O1} O2 0.5 1            MPS2 {VBAT S2B} O2 0.3 0.5
+  MT {VBAT LT} EVALB 0.6 1      MPS1 {S1B VBAT} O1 0.3 0.5     M4 {O2 X2} O1 0.5 1
+  M2 {X2 LT} INN 0.6 1
 }
 tie VBAT n
 
 # SR latch, output inverters and the inverter for EVAL on the axis
 channel VSS {EVALB DEC/DECB NBB/NA QB/QA} {O2 - O1 - EVALB INP/INN}
 place $nmos {
-  MND {DEC VSS} QB 0.5      MNB1 {QB NBB} S2B 0.5      MNB2 {NBB VSS} QA 0.5
-  MNE {EVALB VSS} EVAL 0.3  MNA2 {VSS NA} QB 0.5       MNA1 {NA QA} S1B 0.5
-  MNDB {VSS DECB} QA 0.5
+  MND {DEC VSS} QB 0.5 0.6      MNB1 {QB NBB} S2B 0.5 0.6      MNB2 {NBB VSS} QA 0.5 0.6
+  MNE {EVALB VSS} EVAL 0.3 0.6  MNA2 {VSS NA} QB 0.5 0.6       MNA1 {NA QA} S1B 0.5 0.6
+  MNDB {VSS DECB} QA 0.5 0.6
 }
 tie VSS p
 
 channel VBAT {EVALB DEC/DECB QB/QA} {QB - QA S2B/S1B EVAL}
 place $pmos {
-  MPD {DEC VBAT} QB 1       MPB1 {VBAT QB} S2B 0.5     MPB2 {QB VBAT} QA 0.5
-  MPE {EVALB VBAT} EVAL 0.6 MPA2 {VBAT QA} QB 0.5      MPA1 {QA VBAT} S1B 0.5
-  MPDB {VBAT DECB} QA 1
+  MPD {DEC VBAT} QB 1 0.5       MPB1 {VBAT QB} S2B 0.5 0.5     MPB2 {QB VBAT} QA 0.5 0.5
+  MPE {EVALB VBAT} EVAL 0.6 0.5 MPA2 {VBAT QA} QB 0.5 0.5      MPA1 {QA VBAT} S1B 0.5 0.5
+  MPDB {VBAT DECB} QA 1 0.5
 }
 tie VBAT n
 channel {} {} {QA - QB S2B/S1B EVAL}
