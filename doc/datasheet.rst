@@ -915,13 +915,11 @@ PGOOD means that calibration is done. It does not watch the rail afterwards,
 and it stays high whatever the rail does until EN falls. If your system needs
 to know that the rail is in its band, it must watch VOUT itself.
 
-Three measured figures fall short of a budget or of a row's limit outside
-the sign-off corners: the controller current at no load and the clock
-generator's energy a transfer (see Block currents above), and the latch's
-decision time at fast transistors, 85 C and a 2.6 V cell (Crossings, section
-"Latch"). The efficiency rows, which the budgets serve, are met. The
-following items are on the pending list (signoff/pending), each with its row
-and figure where it has one.
+Two measured figures fall short of the plan's budgets: the controller current
+at no load and the clock generator's energy a transfer (see Block currents
+above). The efficiency rows, which the budgets serve, are met. The following
+items are on the pending list (signoff/pending), each with its row and figure
+where it has one.
 
 .. datasheet-pending-start
 

@@ -381,8 +381,9 @@ The latch's mean supply current over the two timed decisions of the decision
 deck, on the extracted latch, fell from 2.33 to 2.11 uA at tt (1.81 to 1.59 uA
 at ss_cold, 2.73 to 2.53 uA at ff_hot). Every decision in that deck is at
 1 mV, so it reads higher than the converter's no-load figure. Scaled by the
-same ratio, the 1.47 uA of doc/block_currents.rst would become about 1.33 uA,
-but make blocks has not been run again.
+same ratio, the 1.47 uA of doc/block_currents.rst would become about 1.33 uA.
+make blocks, run again on the redrawn latch, gives 1.38 uA at no load (2.03 to
+1.85 uA at 200 uA) and 10.1 uA for the whole controller.
 
 A core at the rated minimum lengths was tried first, on the schematic with the
 old layout's wiring capacitance added. In a copy of the decision deck at
@@ -394,3 +395,40 @@ same two tolerances move the trip point of the old extracted latch by 0.5 mV at
 ff_hot_2v6 and 0.3 mV at ss_cold, so the deck resolves about half a
 millivolt, and only a core that integrates for several nanoseconds stays
 within it. A faster core needs a tighter reltol in the decision deck.
+
+Gate energy: narrower S3 and S4
+-------------------------------
+
+The clock generator takes 5.42 pJ a transfer from the cell at tt, 3.0 V and
+200 uA (make blocks, 5.41 pJ with the redrawn latch), against the plan's 5 pJ. S4's gate is the largest single
+charge, about 1.9 pJ a transfer. A third attempt narrowed S4 from 150 to
+100 um and S3 from 35 to 25 um, so that R3 stays 11 to 13 times R4 and the
+start-up dip on CB stays small, and drove G3 through a weak pull-up (a 0.3 um
+by 2 um pmos), so that S3 limits the start-up current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic, outside CI)
+     - Present switches
+     - Attempt
+   * - blocks, tt, 3.0 V, 200 uA: energy a transfer
+     - 5.417 pJ
+     - 4.747 pJ
+   * - converter, ff_hot, 3.2 V, no mismatch: cb_min_v, eff_pct
+     - -0.215 V, 56.69 %
+     - -0.158 V, 56.98 %
+   * - converter, ff_hot, 3.0 V, no mismatch: cb_min_v, eff_pct
+     - -0.201 V, 60.11 % (CI run of e620ddc)
+     - -0.146 V, 60.62 %
+   * - converter, ss_cold, 3.0 V, no mismatch: cb_min_v, eff_pct
+     - -0.160 V, 62.90 % (CI run of e620ddc)
+     - -0.129 V, 63.20 %
+
+The attempt met the energy budget and improved CB, but a probe of the switch
+cell at ss_cold, 2.6 V showed the parallel state moving only 90 % of its
+charge within 100 ns of the edge, against 98.7 % with the present switches.
+The plan asks for 95 % within 65 ns of the switches turning on, which keeps
+the rail settled at the next decision and holds off back-to-back transfers
+at the slow corner. The attempt was therefore not adopted, and the budget
+stays on the pending list with its three attempts.

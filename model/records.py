@@ -127,7 +127,11 @@ def write(build, sweep_path, report_path, run):
         for cell in (2.6, 3.2):
             worst = regulation.regulation(parameters_at(record, cell, seeds[seed]), LOAD)
             nominal = regulation.regulation(parameters_at(record, cell, record["trip"]), LOAD)
-            worst_rows.append((corner, cell, seed, seeds[seed], worst["rail_err"], nominal["rail_err"], record["trip"]))
+            every = {key: regulation.regulation(parameters_at(record, cell, value), LOAD)["rail_err"]
+                     for key, value in seeds.items()}
+            largest = max(every, key=lambda key: (abs(every[key]), key))
+            worst_rows.append((corner, cell, seed, seeds[seed], worst["rail_err"], nominal["rail_err"], record["trip"],
+                               largest, every[largest]))
         print(f"records: {corner}: worst residual {seeds[seed] * 1e3:+.3f} mV at seed {seed}")
 
     with open(sweep_path, "w", newline="") as out:
@@ -157,7 +161,9 @@ def report(worst_rows, rows, run):
         "The model takes the signed residual of the seed with the largest residual at",
         "each corner as its trip point. A seed need not draw the same mismatch in the",
         "calibration bench as in the whole converter, whose netlist is larger, so this",
-        "is the worst residual that the search leaves, not the converter's own seed.",
+        "is the worst residual that the search leaves, not the converter's own seed. The",
+        "rail error depends on the residual's sign as well, so the largest rail error over",
+        "all 10 residuals is given beside it.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -167,13 +173,14 @@ def report(worst_rows, rows, run):
         "     - Seed",
         "     - Residual",
         "     - Rail error, worst residual",
+        "     - Largest rail error of the 10 seeds",
         "     - Rail error, nominal code",
         "     - Limit",
     ]
-    for corner, cell, seed, residual, worst, nominal, trip in worst_rows:
+    for corner, cell, seed, residual, worst, nominal, trip, largest, largest_error in worst_rows:
         lines += [f"   * - {corner}", f"     - {cell:.1f} V", f"     - {seed}", f"     - {residual * 1e3:+.3f} mV",
-                  f"     - {worst * 1e3:+.2f} mV", f"     - {nominal * 1e3:+.2f} mV (trip {trip * 1e3:+.3f} mV)",
-                  "     - 20 mV"]
+                  f"     - {worst * 1e3:+.2f} mV", f"     - {largest_error * 1e3:+.2f} mV (seed {largest})",
+                  f"     - {nominal * 1e3:+.2f} mV (trip {trip * 1e3:+.3f} mV)", "     - 20 mV"]
     lines += ["", "Sweeps", "------", "",
               "doc/model_sweep.csv holds the rail error and ripple against cell voltage",
               "(2.6 to 3.2 V at 200 uA) and against load (2 to 200 uA at each corner's own cell",

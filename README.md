@@ -143,12 +143,12 @@ whole transfer cycles. doc/block_currents.rst holds the record.
 |---|---|---|---|
 | Bias and start-up | 1.21 uA | 1.21 uA | 2 uA |
 | Preamplifier and trim DAC | 4.16 uA | 4.16 uA | 4.5 uA |
-| Latch | 1.47 uA | 2.03 uA | 1 uA |
-| Clock generator and drivers | 3.33 uA | 9.02 uA | 2.5 uA with the level shifters |
-| Level shifters | 0.10 uA | 0.15 uA | |
+| Latch | 1.38 uA | 1.85 uA | 1 uA |
+| Clock generator and drivers | 3.28 uA | 8.95 uA | 2.5 uA with the level shifters |
+| Level shifters | 0.10 uA | 0.14 uA | |
 | Switch cell (S1, the power path) | 0.00 uA | 103 uA | |
-| Cell, in all | 10.3 uA | 119 uA | 10 uA |
-| Clock generator energy per transfer, switch gates included | | 5.42 pJ | 5 pJ |
+| Cell, in all | 10.1 uA | 119 uA | 10 uA |
+| Clock generator energy per transfer, switch gates included | | 5.41 pJ | 5 pJ |
 
 The controller current and the gate energy sit a little above their budgets
 (both on the pending list as budget rows). The efficiency rows, which the
@@ -263,18 +263,22 @@ to 0.5 ns and the sign-off runs them with reltol 3e-4 and a 0.3 fF shunt
 capacitance on every node, because larger steps let a Newton iterate diverge
 in the PSP model (doc/failures.rst).
 
-## Not built yet
+## Open items
 
-The following are on the pending list (signoff/pending) and come next: the
-Python model of rail error and ripple with its bench (row model_agreement)
-and its record of the worst calibration residual, the calibration logic's
-self-checking bench, reset test and OpenROAD flow (rows logic_bench,
-logic_reset, logic_setup_slack, logic_hold_slack and logic_route), the
-planted faults in sc_switch and in the logic that come with them, and the
-datasheet. No own script measures the kit's rule LU.b and the wide-metal
-spacing rules, because the sign-off's DRC runs the kit's deck on every drawn
-block, and that deck's rules LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and
-TM2.bR are exactly those rules.
+Every part of the specification is built. Three items stay on the pending
+list (signoff/pending), and CI prints it:
+
+- The controller current at no load is 10.1 uA against the plan's 10 uA
+  budget (make blocks), with three attempts recorded. The row
+  controller_current (30 uA) and the efficiency rows are met.
+- The clock generator takes 5.41 pJ a transfer against the plan's 5 pJ, with
+  three attempts recorded. The third met the budget but left the parallel
+  state short of the plan's settling at ss_cold, 2.6 V, and was not adopted
+  (doc/failures.rst).
+- No own script measures the kit's rule LU.b and the wide-metal spacing
+  rules, because the sign-off's DRC runs the kit's deck on every drawn block,
+  and that deck's rules LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and
+  TM2.bR are exactly those rules.
 
 ## Documents
 
