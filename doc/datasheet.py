@@ -578,7 +578,7 @@ def converter_points(signoff, config):
             raise DatasheetError(f"{run.folder / 'post.log'}: no iload_ua")
         if abs(run.figures["iload_ua"] - FULL_LOAD_UA) > 1.0:
             continue
-        for name in ("eff_pct", "rail_err_mv", "ripple_mv"):
+        for name in ("eff_pct", "rail_err_signed_mv", "ripple_mv"):
             if not math.isfinite(run.figures.get(name, math.nan)):
                 raise DatasheetError(f"{run.folder / 'post.log'}: no finite {name} in a loaded run")
         run.at.setdefault("vdd", float(config.corners[run.corner]["vdd"]))
@@ -709,7 +709,8 @@ def plot_model(sweep, transistors, config, model_path, run_name, folder):
     """Rail error and ripple of the model against cell voltage and against load."""
     plt = pyplot()
     corners = config.corners
-    names = [("rail_err_mv", 2, "rail error (mV)"), ("ripple_mv", 3, "ripple, peak to peak (mV)")]
+    # The model's rail error has its sign, so the transistors' signed figure stands beside it
+    names = [("rail_err_signed_mv", 2, "mean rail less VREF (mV)"), ("ripple_mv", 3, "ripple, peak to peak (mV)")]
 
     # Draw against cell voltage at the sweep's largest load
     figure, panels = plt.subplots(1, 2, figsize=(6.4, 4.0))
@@ -850,7 +851,8 @@ def build(args):
         model_note = f"the model sweep {args.model} is missing"
     else:
         sweep = read_model(args.model, macro.corners)
-        model_note = f"model sweep {args.model.name}"
+        made = re.search(r"run at commit (\w+)", args.model.read_text().split("\n", 1)[0])
+        model_note = f"model sweep {args.model.name}" + (f" of make model-records at commit {made[1]}" if made else "")
 
     # Build the generated sections
     offset_rows = [row for row in macro.rows if row.figure == "calibration.offset_after_mv"]

@@ -326,7 +326,12 @@ The clock inverter, the output inverters, the SR latch and the buffers now use
 the rated minimum lengths (nmos 0.6 um, pmos 0.5 um) at their old widths. The
 pmos of the output inverters only restore S1B and S2B in reset, so they went
 from 0.5 um to 0.3 um wide to load O1 and O2 less. The StrongARM core keeps
-L 1 um. With the same probe on the new extracted latch, O1 rises 5.8 ns after
+L 1 um. Scratch runs of the whole latch at the rated minimum lengths (schematic
+devices with the old layout's wiring capacitance) decided at ss_cold in about
+4.2 ns with reltol 1e-4, but with the decision bench's own settings the 1 mV
+decision followed the time steps rather than the input, and the bench's trip
+search returned no figure. A shorter core needs that bench at a tighter
+tolerance first. With the same probe on the new extracted latch, O1 rises 5.8 ns after
 EVAL and DEC follows 1.3 ns later.
 
 The decision times below come from the extracted layout, on the bench

@@ -85,3 +85,73 @@ At 200 uA the rail falls about 0.8 mV in 20 ns. The transfer is a step at its
 charge centroid, and the rail-side current of the macro's own gates (under
 0.1 uA) is left out. The model has no decision noise, and mismatch enters
 only through the trip point.
+
+Agreement
+---------
+
+The model bench runs at each corner's own cell voltage and 200 uA. The
+figures below come from the CI run of commit 099f496: the model's from the
+model, the transistors' from the bench's own converter run (bias, clock
+generator, switch cell and level shifters from their schematics,
+preamplifier and latch extracted). Row model_agreement holds the gap in mean
+rail error to 5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 3.0 V
+     - ss_cold, 2.6 V
+     - ff_hot, 3.2 V
+   * - Final trim code (transistor run)
+     - 16
+     - 16
+     - 16
+   * - Trip point of that code (DC copy)
+     - -0.845 mV
+     - -0.700 mV
+     - -1.034 mV
+   * - Packet, series and parallel state
+     - 73.5, 74.5 pC
+     - 40.1, 41.1 pC
+     - 82.9, 83.8 pC
+   * - Cfly from the packets' slope
+     - 92.7 pF
+     - 101.9 pF
+     - 83.4 pF
+   * - Delay, edge to charge centroid
+     - 53.0 ns
+     - 66.9 ns
+     - 48.6 ns
+   * - Mean rail error, model
+     - +2.46 mV
+     - -1.91 mV
+     - +2.65 mV
+   * - Mean rail error, transistors
+     - +2.01 mV
+     - -1.74 mV
+     - +2.80 mV
+   * - Gap (row model_agreement)
+     - 0.45 mV
+     - 0.17 mV
+     - 0.15 mV
+   * - Ripple, model
+     - 18.8 mV
+     - 13.7 mV
+     - 22.8 mV
+   * - Ripple, transistors
+     - 18.4 mV
+     - 10.6 mV
+     - 20.3 mV
+
+The model's ripple reads 0.4 to 3.1 mV higher than the transistors'. The
+difference was not analysed further. The model lifts the rail in one step,
+where the transistors' rail rises over some tens of nanoseconds while the load
+still pulls it down, which is one candidate.
+
+The row model_ripple (30 mV at tt) holds the model's ripple, so that a slip in
+the switch cell moves a figure. The planted fault tests/faults/sc_switch_double_cfly.patch
+gives every Cfly unit m=2. In its CI run the packet run measured 147.5 pC and
+148.4 pC and the model's ripple rose from 18.8 mV to 34.2 mV, so the row failed
+as it must. The bench's own converter run then had no 5 us window of whole
+cycles, and it printed the transistor figures and the gap as failed.

@@ -24,14 +24,15 @@ if [ -s "$dir/compile.log" ]; then
   cat "$dir/compile.log" >&2
 fi
 
-# Run it and keep its log
+# Run it and keep its log and CPU time
 echo "$name: running"
-start=$SECONDS
-if ! vvp -n "$dir/$name.vvp" 2>&1 | tee "$dir/sim.log"; then
+TIMEFORMAT='%U %S'
+if ! { time vvp -n "$dir/$name.vvp" > "$dir/sim.log" 2>&1; } 2> "$dir/time.log"; then
+  cat "$dir/sim.log"
   echo "$name: simulation stopped with an error" >&2
   exit 1
 fi
-echo "$name: ran in $((SECONDS - start)) s"
+cat "$dir/sim.log"
 
 # Treat an internal simulator error as a run that failed
 if grep -q '^VVP ERROR' "$dir/sim.log"; then
@@ -44,3 +45,6 @@ if ! grep -Eq '^(failures|unknown_outputs) = [0-9]+$' "$dir/sim.log"; then
   echo "$name: the bench did not reach its end" >&2
   exit 1
 fi
+
+# Print the simulator's CPU time as a figure
+awk '{ print "cpu_s = " $1 + $2 }' "$dir/time.log"

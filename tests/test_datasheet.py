@@ -116,7 +116,7 @@ def write(path, text):
 
 def converter_log(ripple, efficiency, cpu):
     lines = ["converter_post: reading converter.dat", "iload_ua = 200", f"ripple_mv = {ripple}",
-             "rail_err_mv = 2.5", f"cpu_s = {cpu}"]
+             "rail_err_mv = 2.5", "rail_err_signed_mv = -2.5", f"cpu_s = {cpu}"]
     if efficiency is not None:
         lines.insert(2, f"eff_pct = {efficiency}")
     return "\n".join(lines) + "\n"

@@ -43,54 +43,60 @@ the benches run through ngspice's d_cosim and Icarus.
 ## Results
 
 All figures come from the last CI run (`.ci/run` on a clean clone of commit
-34e4e93), which ended in SIGNOFF OPEN for bafsc and SIGNOFF PASS for the drawn
-preamplifier and latch. The macro's rows simulate the bias, clock generator,
-switch cell and level shifters from their schematics and the preamplifier
-and latch from their extracted layouts (capacitance only). Where a row has
-seeds or several corners, the worst value is given with the run that made it.
-Every row not met is on the pending list, and so is every part not built
-yet. The two planted faults (a bias start-up slip, caught by bias_startup,
-and a missing well tie in the latch layout, caught by LVS) were caught.
+099f496, 33 min 55 s on eight cores), which ended in SIGNOFF PASS for bafsc,
+for the drawn preamplifier and for the drawn latch. The macro's rows simulate
+the bias, clock generator, switch cell and level shifters from their
+schematics and the preamplifier and latch from their extracted layouts
+(capacitance only), with the calibration logic in Icarus through d_cosim.
+The model rows come from the regulation model (model/), fed by block runs at
+the same corner, and the logic rows from the logic's own benches and the
+kit's OpenROAD flow. Where a row has seeds or several corners, the worst value
+is given with the run that made it. The four planted faults were caught: a
+bias start-up slip by bias_startup, a doubled Cfly in the switch cell by
+model_ripple (the model's ripple at tt went from 18.8 to 34.2 mV), a vote that
+ignores the third decision by logic_bench (40 failures), and a missing well
+tie in the latch layout by LVS. doc/datasheet.rst gives every row by corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Rail held within 2 % at 200 uA after start-up, typical corner | at most 22 mV | 2.0034 mV | tt vdd=3.0 | met |
-| Rail held within 2 % at 200 uA after start-up, every corner, cell 2.6 and 3.2 V, every seed | at most 22 mV | 6.373 mV | ss_cold vdd=3.2 sample 2 | met |
-| Mean rail error after calibration, 200 uA, cell 2.6 and 3.2 V, worst of the seeds | at most 20 mV | 6.373 mV | ss_cold vdd=3.2 sample 2 | met |
-| Comparator offset after calibration, each seed | at most 3 mV | 0.7875 mV | tt sample 10 | met |
-| Efficiency at 200 uA, cell 3.0 V | at least 55 % | 60.107 % | ff_hot vdd=3.0 | met |
-| Rail ripple at 200 uA, cell 3.2 V, peak to peak, every seed | at most 30 mV | 24.043 mV | ss_cold vdd=3.2 sample 4 | met |
+| Rail held within 2 % at 200 uA after start-up, typical corner | at most 22 mV | 2.0099 mV | tt vdd=3.0 | met |
+| Rail held within 2 % at 200 uA after start-up, every corner, cell 2.6 and 3.2 V, every seed | at most 22 mV | 6.2675 mV | ss_cold vdd=3.2 sample 4 | met |
+| Mean rail error after calibration, 200 uA, cell 2.6 and 3.2 V, worst of the seeds | at most 20 mV | 6.2675 mV | ss_cold vdd=3.2 sample 4 | met |
+| Comparator offset after calibration, each seed | at most 3 mV | 1.0995 mV | ff_hot sample 6 | met |
+| Efficiency at 200 uA, cell 3.0 V | at least 55 % | 60.245 % | ff_hot vdd=3.0 | met |
+| Rail ripple at 200 uA, cell 3.2 V, peak to peak, every seed | at most 30 mV | 24.033 mV | ss_cold vdd=3.2 sample 3 | met |
 | Enable to calibration done and rail within 2 %, cell 2.6 and 3.2 V, every seed | at most 25 us | 13.902 us | ff_hot vdd=2.6 sample 1 | met |
-| Controller current from the cell at 3.0 V, no load (mean over a window with no transfer) | at most 30 uA | 10.27 uA | tt iload=0 | met |
+| Controller current from the cell at 3.0 V, no load (mean over a window with no transfer) | at most 30 uA | 10.129 uA | tt iload=0 | met |
 | Comparator offset before calibration (trim at mid-code), each seed; printed only | no limit | 3.6015 mV | tt sample 1 | printed (stretch) |
-| Efficiency at 200 uA, cell 2.6 V, typical | at least 65 % | 69.701 % | tt vdd=2.6 | met (stretch) |
+| Efficiency at 200 uA, cell 2.6 V, typical | at least 65 % | 69.829 % | tt vdd=2.6 | met (stretch) |
 | Comparator input-referred noise, an estimate from .noise | at most 0.5 mV | 0.13999 mV | ff_hot | met (stretch) |
 | Bias within 5 % of its final current after enable or a cell ramp | at most 3 us | 0.63509 us | ss_cold | met |
-| Model against transistors: mean rail error at 200 uA, same corner | at most 5 mV | - | - | not built yet (pending) |
-| Self-checking bench around the model of the calibration logic: failures | at most 0 | - | - | not built yet (pending) |
-| Reset test in Icarus: outputs unknown after reset | at most 0 | - | - | not built yet (pending) |
-| Routed logic, worst setup slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | - | - | not built yet (pending) |
-| Routed logic, worst hold slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | - | - | not built yet (pending) |
-| Routed logic: routing and design-rule violations | at most 0 | - | - | not built yet (pending) |
-| Efficiency at 200 uA, cell 3.0 V, with the margin the block budgets give | at least 58 % | 60.107 % | ff_hot vdd=3.0 | met |
-| Lowest voltage on CB over the run, start-up included, cell 2.6 and 3.2 V, every seed | at least -0.3 V | -0.21871 V | ff_hot vdd=3.2 sample 4 | met |
-| Lowest voltage on CB over the run, start-up included, cell 3.0 V | at least -0.3 V | -0.20092 V | ff_hot vdd=3.0 | met |
-| Lowest voltage on CB over the run, 2 uA load, cell 3.2 V | at least -0.3 V | -0.21504 V | ff_hot iload=2e-06 vdd=3.2 | met |
-| Lowest voltage on CB through a re-enable | at least -0.3 V | -0.21504 V | ff_hot | met |
-| Lowest voltage on CB through a cell ramp | at least -0.3 V | -0.077796 V | ff_hot | met |
+| Model against transistors: mean rail error at 200 uA, same corner | at most 5 mV | 0.448 mV | tt | met, model against transistors |
+| Self-checking bench around the model of the calibration logic: failures | at most 0 | 0 | Icarus | met, RTL |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 | Icarus | met, RTL |
+| Routed logic, worst setup slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 84.044 ns | slow and fast Liberty | met, routed logic |
+| Routed logic, worst hold slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.1802 ns | slow and fast Liberty | met, routed logic |
+| Routed logic: routing and design-rule violations | at most 0 | 0 | slow and fast Liberty | met, routed logic |
+| Efficiency at 200 uA, cell 3.0 V, with the margin the block budgets give | at least 58 % | 60.245 % | ff_hot vdd=3.0 | met |
+| Lowest voltage on CB over the run, start-up included, cell 2.6 and 3.2 V, every seed | at least -0.3 V | -0.21889 V | ff_hot vdd=3.2 sample 4 | met |
+| Lowest voltage on CB over the run, start-up included, cell 3.0 V | at least -0.3 V | -0.20097 V | ff_hot vdd=3.0 | met |
+| Lowest voltage on CB over the run, 2 uA load, cell 3.2 V | at least -0.3 V | -0.21409 V | ff_hot iload=2e-06 vdd=3.2 | met |
+| Lowest voltage on CB through a re-enable | at least -0.3 V | -0.21474 V | ff_hot | met |
+| Lowest voltage on CB through a cell ramp | at least -0.3 V | -0.077771 V | ff_hot | met |
 | Highest rail from EN falling after PGOOD until 1 us after PGOOD returns | at most 1.15 V | 1.1282 V | ff_hot | met |
 | PGOOD back after EN returns high, from EN rising | at most 25 us | 7.7956 us | ff_hot | met |
 | PGOOD after a cell ramp from 0 in 10 us with EN tied high, from the cell reaching its final voltage | at most 25 us | 8.9134 us | ss_cold | met |
 | PGOOD from power-up with READY, CALV and BIASOK starting high, cell up and EN tied high | at most 25 us | 12.603 us | ss_cold | met |
-| Lowest voltage on CB through the forced start | at least -0.3 V | -0.13789 V | ss_cold | met |
+| Lowest voltage on CB through the forced start | at least -0.3 V | -0.13793 V | ss_cold | met |
 | Enable to calibration done and rail within 2 %, cell 3.2 V, 2 uA load | at most 25 us | 11.402 us | ff_hot iload=2e-06 vdd=3.2 | met |
-| Rail error when PGOOD rises, cell 3.2 V, 2 uA load | at most 22 mV | 5.1187 mV | ff_hot iload=2e-06 vdd=3.2 | met |
+| Rail error when PGOOD rises, cell 3.2 V, 2 uA load | at most 22 mV | 5.1205 mV | ff_hot iload=2e-06 vdd=3.2 | met |
 | Enable to calibration done and rail within 2 %, cell 3.2 V, 2 uA load, bench offset of 9 trim steps | at most 25 us | 11.152 us | ss_cold iload=2e-06 offset_steps=9 vdd=3.2 | met |
-| Rail error when PGOOD rises, cell 3.2 V, 2 uA load, bench offset of 9 trim steps | at most 22 mV | 3.8173 mV | ss_cold iload=2e-06 offset_steps=9 vdd=3.2 | met |
+| Rail error when PGOOD rises, cell 3.2 V, 2 uA load, bench offset of 9 trim steps | at most 22 mV | 3.8102 mV | ss_cold iload=2e-06 offset_steps=9 vdd=3.2 | met |
 | Comparator offset after calibration with a total offset 0.05 step either side of a rounding boundary, no mismatch | at most 3 mV | 1.0995 mV | ff_hot offset_steps=1.45 | met |
+| Model: rail ripple at 200 uA, typical corner, cell 3.0 V, peak to peak | at most 30 mV | 18.837 mV | tt | met, model |
 | Preamplifier differential gain at its balance point, trim at mid-code, latch in reset as the load | at least 10 | 12.363 | ss_cold | met, extracted preamplifier |
-| Preamplifier -3 dB bandwidth at its balance point with the latch as the load | at least 5 MHz | 7.6032 MHz | ss_cold | met, extracted preamplifier |
-| Latch decision time at 1 mV on its inputs, from EVAL rising to DEC, the slower of the two signs | at most 10 ns | 9.8738 ns | ss_cold | met, extracted latch |
+| Preamplifier -3 dB bandwidth at its balance point with the latch as the load, so that it settles well within the 125 ns between decisions | at least 5 MHz | 7.6032 MHz | ss_cold | met, extracted preamplifier |
+| Latch decision time at 1 mV on its inputs, from EVAL rising to DEC, the slower of the two signs | at most 10 ns | 6.8367 ns | ss_cold | met, extracted latch |
 
 ## Using it
 
@@ -98,8 +104,8 @@ You need Debian with ngspice 45, xschem, Icarus Verilog, Magic, KLayout,
 OpenROAD and Yosys with OpenROAD-flow-scripts under FLOW_HOME (default
 /opt/orfs/flow), the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and
 `signoff`, the sign-off command that judges the project. Only a run whose
-last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-pending list (signoff/pending).
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure is on the pending list (signoff/pending).
 
 Run the converter once at the typical corner (3.0 V, 200 uA, drawn blocks
 extracted), print its figures and write doc/startup.png:
@@ -125,6 +131,12 @@ committed, and each says which run made it:
 | make netlist | netlist/ | The leaf netlists, which the sign-off compares with a fresh build |
 | make layout-plot | doc/layout.png | Both drawn blocks side by side |
 | make model-records | doc/model_sweep.csv, doc/model_records.rst | The model's rail error and ripple against cell voltage and load at each corner, and the rail error with the worst residual of the 10 calibration seeds |
+
+`make logic_sim`, `make logic_reset` and `make flow` run the calibration
+logic's two Icarus benches and the kit's OpenROAD flow on their own, into
+build/. After a CI run, `python3 doc/datasheet.py --signoff
+build/signoff --run "CI run of commit HASH" --model doc/model_sweep.csv`
+rewrites the generated tables and curves of doc/datasheet.rst from that run.
 
 ![Start-up at the typical corner](doc/startup.png)
 
@@ -156,29 +168,36 @@ budgets serve, are met with margin.
 
 ## CPU time
 
-The CPU time of each bench in the last CI run, from each deck's own cpu_s
-(ngspice's analysis time), with eight runs sharing the machine's eight cores.
-The targets are those of the plan's CPU budget.
+The CPU time of each bench in the last CI run, from each run's own cpu_s
+(ngspice's analysis time, or the flow's CPU seconds), with eight runs sharing
+the machine's eight cores. The targets are those of the plan's CPU budget.
 
 | Bench | Runs | CPU of a run | CPU in all | Target of a run |
 |---|---|---|---|---|
-| converter | 29 | 3.6 to 5.4 min | 132.4 min | 2.5 min |
-| lightload | 3 | 3.4 to 3.7 min | 10.7 min | 2.5 min |
-| reenable | 2 | 5.5 to 5.6 min | 11.1 min | 3.5 min |
-| cellramp | 2 | 4.1 to 4.3 min | 8.4 min | 3.5 min |
-| forced | 1 | 3.4 min | 3.4 min | 2.5 min |
-| calibration | 32 | 0.94 to 1.21 min | 34.1 min | 1.5 min |
-| noise, bias_start | 6 | under 0.01 min | 0.1 min | 0.5 min |
-| preamp_gain, latch_decision | 6 | 0.01 to 0.15 min | 0.5 min | 0.5 min |
-| In all | | | 201 min | 195 min |
+| converter | 29 | 3.7 to 5.7 min | 138.4 min | 2.5 min |
+| lightload | 3 | 3.2 to 3.5 min | 10.1 min | 2.5 min |
+| reenable | 2 | 4.8 to 5.1 min | 9.9 min | 3.5 min |
+| cellramp | 2 | 3.5 to 4.0 min | 7.5 min | 3.5 min |
+| forced | 1 | 3.0 min | 3.0 min | 2.5 min |
+| calibration | 32 | 0.89 to 1.28 min | 33.5 min | 1.5 min |
+| model | 3 | 5.8 to 6.3 min | 18.0 min | 4 min |
+| noise, bias_start, preamp_gain, latch_decision | 12 | under 0.2 min | 0.6 min | 0.5 min |
+| logic_flow | 1 | 1.1 min | 1.1 min | |
+| logic_sim, logic_reset | 2 | not printed | not printed | |
+| In all | | | 221.9 min | 195 min |
 
-The whole of .ci/run took 27 min 23 s on eight cores. The converter and
+The Icarus benches printed no CPU time in that run. rtl/run_bench.sh now
+prints it, and a run of each after CI took 3.2 s and 0.4 s. The planted faults
+add one more model run at tt (about 5 min) and a few seconds of Icarus and
+bias runs. The whole of .ci/run took 33 min 55 s on eight
+cores and 227 CPU minutes in all (user time). The converter, model and
 mode-change runs miss their targets: each keeps a 0.5 ns step limit with
 reltol 3e-4, because larger steps and looser tolerances let a Newton iterate
-diverge in the PSP model and stop the run (doc/failures.rst), and a run
-costs about one model evaluation of each of the macro's 387 PSP transistors at
-every Newton iteration. On a machine with two cores the simulations would
-take about 100 minutes.
+diverge in the PSP model and stop the run (doc/failures.rst), and a run costs
+about one model evaluation of each of the macro's PSP transistors at every
+Newton iteration. On a machine with two cores the simulations alone would
+take about 114 minutes, close to CI's limit of 120, so the CPU budget is on
+the pending list.
 
 ## Layout
 
@@ -265,7 +284,7 @@ in the PSP model (doc/failures.rst).
 
 ## Open items
 
-Every part of the specification is built. Three items stay on the pending
+Every part of the specification is built. Four items stay on the pending
 list (signoff/pending), and CI prints it:
 
 - The controller current at no load is 10.1 uA against the plan's 10 uA
@@ -275,6 +294,8 @@ list (signoff/pending), and CI prints it:
   three attempts recorded. The third met the budget but left the parallel
   state short of the plan's settling at ss_cold, 2.6 V, and was not adopted
   (doc/failures.rst).
+- CI's simulations take 221.9 CPU minutes against the plan's 195 and CI's
+  budget of about 200, with the attempts listed (see CPU time above).
 - No own script measures the kit's rule LU.b and the wide-metal spacing
   rules, because the sign-off's DRC runs the kit's deck on every drawn block,
   and that deck's rules LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and
