@@ -549,22 +549,22 @@ def list_table(header, lines, widths=None):
     out.append("")
     for cells in [header] + lines:
         for index, cell in enumerate(cells):
-            lead = "   * - " if index == 0 else "     - "
-            out += table_cell(lead, cell)
+            marker = "   * - " if index == 0 else "     - "
+            out += table_cell(marker, cell)
     return out
 
 
-def table_cell(lead, cell):
+def table_cell(marker, cell):
     """A list-table cell: a string, a tuple of paragraphs, or a list of lines as a line block."""
-    pad = " " * len(lead)
+    pad = " " * len(marker)
     if isinstance(cell, str):
-        return [lead + cell if cell else lead.rstrip()]
+        return [marker + cell if cell else marker.rstrip()]
     if isinstance(cell, tuple):
-        out = [lead + cell[0]]
+        out = [marker + cell[0]]
         for text in cell[1:]:
             out += ["", pad + text]
         return out
-    return [lead + "| " + cell[0]] + [pad + "| " + line for line in cell[1:]]
+    return [marker + "| " + cell[0]] + [pad + "| " + line for line in cell[1:]]
 
 
 # Curves

@@ -1,6 +1,5 @@
 """Model bench: block runs at the corner, the model, and one transistor run of the converter beside it."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,26 +11,16 @@ import regulation  # noqa: E402
 import waveform as wf  # noqa: E402
 
 LOAD = 200e-6
-HERE = Path(__file__).resolve().parent
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise blocks.BlockRunError(f"{name} is not set: the sign-off runs this bench")
-    return value
 
 
 def main():
-    folder = Path(setting("SIGNOFF_DIR"))
-    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
-    corner = {"vdd": float(setting("SIGNOFF_VDD")), "vref": float(setting("SIGNOFF_VREF")),
-              "vrail": float(setting("SIGNOFF_VRAIL"))}
-    print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, cell {corner['vdd']:g} V, load {LOAD * 1e6:g} uA")
+    place = blocks.Place()
+    folder, corner = place.folder, place.corner
+    print(f"model: corner {place.corner_name}, cell {corner['vdd']:g} V, load {LOAD * 1e6:g} uA")
 
     # Run the converter in transistors and read its final trim code
-    text = blocks.deck("bafsc converter for the model bench", blocks.converter_body(folder), header, netlist,
-                       {**corner, "iload": LOAD})
+    text = blocks.deck("bafsc converter for the model bench", blocks.converter_body(folder), place.header,
+                       place.netlist, {**corner, "iload": LOAD})
     _, converter_cpu = blocks.run(folder, "converter", text)
     code = blocks.final_code(folder / "trim.dat")
 
@@ -43,17 +32,10 @@ def main():
         transistor = {}
 
     # Take that code's trip point from a DC copy of the preamplifier
-    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
-    text = blocks.deck("bafsc trip point of the final code", blocks.body_of(HERE / "trip.sp"), header, netlist,
-                       {**corner, **bits})
-    output, trip_cpu = blocks.run(folder, "trip", text, minutes=5)
-    trip = blocks.printed(output, "trip_mv") * 1e-3
+    trip, trip_cpu = blocks.trip_run(place, code)
 
     # Measure the packets and the delay on the switch cell with its drivers
-    text = blocks.deck("bafsc charge packets for the model bench", blocks.body_of(HERE / "packet.sp"), header,
-                       netlist, corner)
-    _, packet_cpu = blocks.run(folder, "packet", text, minutes=15)
-    measured = blocks.packets(folder / "packet.dat", corner["vref"])
+    measured, packet_cpu = blocks.packet_run(place, folder, corner["vdd"])
 
     # Run the model
     parameters = regulation.Parameters(series=measured["series"], parallel=measured["parallel"],

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import cpu_post  # noqa: E402
 import waveform as wf  # noqa: E402
@@ -27,6 +28,39 @@ FIRST_LEVEL, SECOND_LEVEL = -10e-3, 10e-3
 
 class BlockRunError(Exception):
     """A block run that did not run, or whose output cannot be read."""
+
+
+class Place:
+    """Where the sign-off runs a command bench: its folder, header, netlist and corner parameters."""
+
+    def __init__(self):
+        def setting(name):
+            value = os.environ.get(name)
+            if not value:
+                raise BlockRunError(f"{name} is not set: the sign-off runs this bench")
+            return value
+
+        self.folder = Path(setting("SIGNOFF_DIR"))
+        self.header, self.netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+        self.corner_name = setting("SIGNOFF_CORNER")
+        self.corner = {name: float(setting(f"SIGNOFF_{name.upper()}")) for name in ("vdd", "vref", "vrail")}
+
+
+def packet_run(place, folder, vdd):
+    """Run model/packet.sp at a cell voltage in the folder; returns its packets and CPU seconds."""
+    text = deck(f"bafsc charge packets at {vdd:g} V", body_of(HERE / "packet.sp"), place.header, place.netlist,
+                {**place.corner, "vdd": vdd})
+    _, seconds = run(folder, "packet", text, minutes=15)
+    return packets(Path(folder) / "packet.dat", place.corner["vref"]), seconds
+
+
+def trip_run(place, code):
+    """Run model/trip.sp with one trim code forced; returns its trip point (V) and CPU seconds."""
+    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
+    text = deck(f"bafsc trip point of code {code}", body_of(HERE / "trip.sp"), place.header, place.netlist,
+                {**place.corner, **bits})
+    output, seconds = run(place.folder, f"trip_{code}", text, minutes=5)
+    return printed(output, "trip_mv") * 1e-3, seconds
 
 
 def deck(title, body, header, netlist, params):

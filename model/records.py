@@ -2,7 +2,6 @@
 
 import csv
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import regulation  # noqa: E402
 
-HERE = Path(__file__).resolve().parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CELLS = [2.6, 2.8, 3.0, 3.2]
 SWEEP_CELLS = [round(2.6 + 0.05 * step, 2) for step in range(13)]
@@ -23,22 +21,15 @@ OWN_CELL = {"tt": 3.0, "ss_cold": 2.6, "ff_hot": 3.2}
 
 def block_runs():
     """At one corner, under the sign-off: packet runs at each cell voltage and the trip points a search meets."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vref": float(os.environ["SIGNOFF_VREF"]),
-              "vrail": float(os.environ["SIGNOFF_VRAIL"])}
-    record, cpu = {"corner": os.environ["SIGNOFF_CORNER"], "vref": corner["vref"], "packets": {}, "trips": {}}, 0.0
+    place = blocks.Place()
+    record, cpu = {"corner": place.corner_name, "vref": place.corner["vref"], "packets": {}, "trips": {}}, 0.0
 
     # Measure the packets at each cell voltage
     for cell in CELLS:
-        name = f"packet_{cell:.1f}".replace(".", "v")
-        sub = folder / name
+        sub = place.folder / f"packet_{cell:.1f}".replace(".", "v")
         sub.mkdir(exist_ok=True)
-        text = blocks.deck(f"bafsc charge packets at {cell} V", blocks.body_of(HERE / "packet.sp"), header, netlist,
-                           {**corner, "vdd": cell})
-        _, seconds = blocks.run(sub, "packet", text, minutes=15)
+        found, seconds = blocks.packet_run(place, sub, cell)
         cpu += seconds
-        found = blocks.packets(sub / "packet.dat", corner["vref"])
         record["packets"][f"{cell:.2f}"] = {
             state: {"charge": found[state].charge, "slope": found[state].slope, "rail": found[state].rail}
             for state in ("series", "parallel")} | {"delay": found["delay"], "peak_current": found["peak_current"]}
@@ -46,14 +37,10 @@ def block_runs():
 
     # Find the code that a search without noise ends on: the highest whose trip point lies above VREF
     def trip(code):
+        nonlocal cpu
         if code not in record["trips"]:
-            bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
-            text = blocks.deck(f"bafsc trip point of code {code}", blocks.body_of(HERE / "trip.sp"), header, netlist,
-                               {**corner, **bits})
-            output, seconds = blocks.run(folder, f"trip_{code}", text, minutes=5)
-            nonlocal cpu
+            record["trips"][code], seconds = blocks.trip_run(place, code)
             cpu += seconds
-            record["trips"][code] = blocks.printed(output, "trip_mv") * 1e-3
         return record["trips"][code]
 
     code = 16
@@ -62,7 +49,7 @@ def block_runs():
         code += step
     record["code"] = code if trip(code) > 0 else max(code - 1, 0)
     record["trip"] = trip(record["code"])
-    (folder / "record.json").write_text(json.dumps(record, indent=1))
+    (place.folder / "record.json").write_text(json.dumps(record, indent=1))
     print(f"code = {record['code']}")
     print(f"trip_mv = {record['trip'] * 1e3:.6g}")
     print(f"cpu_s = {cpu:.6g}")

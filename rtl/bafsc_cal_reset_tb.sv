@@ -13,27 +13,7 @@ module bafsc_cal_reset_tb;
   localparam int  BRANCHES       = 16;
   localparam int  MAX_FAIL_LINES = 40;
 
-  logic       clk   = 1'b0;
-  logic       rst_n = 1'b1;
-  logic       dec   = 1'b0;
-  logic       cal;
-  logic [4:0] trim;
-  logic       bleed;
-  logic       cal_done;
-  logic       pgood;
-
-  bafsc_cal dut (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .dec      (dec),
-    .cal      (cal),
-    .trim     (trim),
-    .bleed    (bleed),
-    .cal_done (cal_done),
-    .pgood    (pgood)
-  );
-
-  always #(HALF_PERIOD) clk = ~clk;
+  `include "bafsc_cal_harness.svh"
 
   // Decision pattern
   int pattern;

@@ -14,27 +14,7 @@ module bafsc_cal_tb;
   localparam int  LOG_SIZE          = 2 * MAX_EDGES + 4;
   localparam real DAC_SETTLE        = 200.0;
 
-  logic       clk   = 1'b0;
-  logic       rst_n = 1'b1;
-  logic       dec   = 1'b0;
-  logic       cal;
-  logic [4:0] trim;
-  logic       bleed;
-  logic       cal_done;
-  logic       pgood;
-
-  bafsc_cal dut (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .dec      (dec),
-    .cal      (cal),
-    .trim     (trim),
-    .bleed    (bleed),
-    .cal_done (cal_done),
-    .pgood    (pgood)
-  );
-
-  always #(HALF_PERIOD) clk = ~clk;
+  `include "bafsc_cal_harness.svh"
 
   // Comparator settings of the running case
   real trip;

@@ -13,7 +13,7 @@ fi
 
 # Compile the bench with the logic
 echo "$name: compiling $source with rtl/bafsc_cal.sv into $dir"
-if ! iverilog -g2012 -Wall -s "$name" -o "$dir/$name.vvp" "$source" rtl/bafsc_cal.sv \
+if ! iverilog -g2012 -Wall -I rtl -s "$name" -o "$dir/$name.vvp" "$source" rtl/bafsc_cal.sv \
     > "$dir/compile.log" 2>&1; then
   cat "$dir/compile.log" >&2
   echo "$name: compile failed" >&2

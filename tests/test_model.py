@@ -229,3 +229,15 @@ def test_converter_deck_takes_the_sign_off_cells(tmp_path):
     assert ".include bafsc_logic.spice" in body
     assert 'sim_args=["./cosim.vvp"]' in (tmp_path / "bafsc_logic.spice").read_text()
     assert (tmp_path / "cosim.vvp").resolve() == (ROOT / "build" / "logic" / "bafsc_cal.vvp").resolve()
+
+
+def test_place_outside_the_sign_off_fails(monkeypatch):
+    print("blocks: a bench started without the sign-off's settings")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VREF",
+                 "SIGNOFF_VRAIL"):
+        monkeypatch.setenv(name, "1")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(blocks.BlockRunError):
+        blocks.Place()
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    assert blocks.Place().corner == {"vdd": 1.0, "vref": 1.0, "vrail": 1.0}
