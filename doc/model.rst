@@ -90,8 +90,9 @@ Agreement
 ---------
 
 The model bench runs at each corner's own cell voltage and 200 uA. The
-figures below come from the CI run of commit 099f496: the model's from the
-model, the transistors' from the bench's own converter run (bias, clock
+figures below come from the CI run of commit 2ce028b (the same in the run of
+099f496): the model's from the model, the transistors' from the bench's own
+converter run (bias, clock
 generator, switch cell and level shifters from their schematics,
 preamplifier and latch extracted). Row model_agreement holds the gap in mean
 rail error to 5 mV.
@@ -151,7 +152,7 @@ still pulls it down, which is one candidate.
 
 The row model_ripple (30 mV at tt) holds the model's ripple, so that a slip in
 the switch cell moves a figure. The planted fault tests/faults/sc_switch_double_cfly.patch
-gives every Cfly unit m=2. In its CI run the packet run measured 147.5 pC and
+gives every Cfly unit m=2. In both CI runs the packet run measured 147.5 pC and
 148.4 pC and the model's ripple rose from 18.8 mV to 34.2 mV, so the row failed
 as it must. The bench's own converter run then had no 5 us window of whole
 cycles, and it printed the transistor figures and the gap as failed.

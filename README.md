@@ -43,7 +43,7 @@ the benches run through ngspice's d_cosim and Icarus.
 ## Results
 
 All figures come from the last CI run (`.ci/run` on a clean clone of commit
-099f496, 33 min 55 s on eight cores), which ended in SIGNOFF PASS for bafsc,
+2ce028b, 33 min 37 s on eight cores), which ended in SIGNOFF PASS for bafsc,
 for the drawn preamplifier and for the drawn latch. The macro's rows simulate
 the bias, clock generator, switch cell and level shifters from their
 schematics and the preamplifier and latch from their extracted layouts
@@ -174,30 +174,31 @@ the machine's eight cores. The targets are those of the plan's CPU budget.
 
 | Bench | Runs | CPU of a run | CPU in all | Target of a run |
 |---|---|---|---|---|
-| converter | 29 | 3.7 to 5.7 min | 138.4 min | 2.5 min |
-| lightload | 3 | 3.2 to 3.5 min | 10.1 min | 2.5 min |
-| reenable | 2 | 4.8 to 5.1 min | 9.9 min | 3.5 min |
-| cellramp | 2 | 3.5 to 4.0 min | 7.5 min | 3.5 min |
-| forced | 1 | 3.0 min | 3.0 min | 2.5 min |
-| calibration | 32 | 0.89 to 1.28 min | 33.5 min | 1.5 min |
-| model | 3 | 5.8 to 6.3 min | 18.0 min | 4 min |
-| noise, bias_start, preamp_gain, latch_decision | 12 | under 0.2 min | 0.6 min | 0.5 min |
-| logic_flow | 1 | 1.1 min | 1.1 min | |
-| logic_sim, logic_reset | 2 | not printed | not printed | |
-| In all | | | 221.9 min | 195 min |
+| converter | 29 | 3.4 to 5.2 min | 134.2 min | 2.5 min |
+| lightload | 3 | 3.2 to 3.5 min | 10.0 min | 2.5 min |
+| reenable | 2 | 5.1 to 5.3 min | 10.3 min | 3.5 min |
+| cellramp | 2 | 3.9 to 4.2 min | 8.1 min | 3.5 min |
+| forced | 1 | 3.2 min | 3.2 min | 2.5 min |
+| calibration | 32 | 0.92 to 1.11 min | 31.7 min | 1.5 min |
+| model | 3 | 5.3 to 5.9 min | 16.5 min | 4 min |
+| noise, bias_start, preamp_gain, latch_decision | 12 | under 0.2 min | 0.5 min | 0.5 min |
+| logic_flow | 1 | 1.0 min | 1.0 min | |
+| logic_sim, logic_reset | 2 | 2.9 and 0.3 s | 0.1 min | |
+| In all | | | 215.5 min | 195 min |
 
-The Icarus benches printed no CPU time in that run. rtl/run_bench.sh now
-prints it, and a run of each after CI took 3.2 s and 0.4 s. The planted faults
-add one more model run at tt (about 5 min) and a few seconds of Icarus and
-bias runs. The whole of .ci/run took 33 min 55 s on eight
-cores and 227 CPU minutes in all (user time). The converter, model and
+The planted faults add one more model run at tt (about 5 min) and a few
+seconds of Icarus and bias runs. The whole of .ci/run took 33 min 37 s on
+eight cores and 221 CPU minutes in all (user time). The previous CI run, of
+099f496 with the same figures, took 221.9 CPU minutes of simulation. With
+eight runs at once each run costs more than alone: the converter at tt,
+3.0 V took 270 s in this CI run and 249 s in `make converter` alone. The converter, model and
 mode-change runs miss their targets: each keeps a 0.5 ns step limit with
 reltol 3e-4, because larger steps and looser tolerances let a Newton iterate
 diverge in the PSP model and stop the run (doc/failures.rst), and a run costs
 about one model evaluation of each of the macro's PSP transistors at every
 Newton iteration. On a machine with two cores the simulations alone would
-take about 114 minutes, close to CI's limit of 120, so the CPU budget is on
-the pending list.
+take about 108 minutes at these figures, close to CI's limit of 120, so the
+CPU budget is on the pending list.
 
 ## Layout
 
@@ -294,7 +295,7 @@ list (signoff/pending), and CI prints it:
   three attempts recorded. The third met the budget but left the parallel
   state short of the plan's settling at ss_cold, 2.6 V, and was not adopted
   (doc/failures.rst).
-- CI's simulations take 221.9 CPU minutes against the plan's 195 and CI's
+- CI's simulations take 215.5 CPU minutes against the plan's 195 and CI's
   budget of about 200, with the attempts listed (see CPU time above).
 - No own script measures the kit's rule LU.b and the wide-metal spacing
   rules, because the sign-off's DRC runs the kit's deck on every drawn block,
