@@ -189,8 +189,9 @@ Apply the cell, VREF and CLK before you raise EN. EN is taken as a level, and
 each rise starts a start-up and a calibration, so EN must rise only once VREF
 and CLK have settled. The macro cannot tell a reference that is still rising
 from a valid one, and its logic leaves reset on two "above" decisions against
-it. If you tie EN to the cell, VREF and CLK must settle before BIASOK rises,
-which takes about 1 us after the cell reaches 2.6 V.
+it. The macro has no undervoltage lock-out. With EN high the bias starts,
+BIASOK rises and transfers fire well below 2.6 V. If you tie EN to the cell,
+VREF and CLK must therefore settle before the cell is applied.
 
 A start-up runs as follows:
 
@@ -225,11 +226,14 @@ VSS behind 4.7 ohm (the decap block), which damps the bond wire's inductance
 to a quality factor near 1 with 1 nH. The row ``rail_error_bond_wire`` runs
 the typical corner with 1 nH on the VBAT wire.
 
-When the cell is inserted, the capacitor charges through the cell's
-resistance with a time constant of 20 us at 27 C and 60 us at -20 C. Hold EN
-low for several time constants (0.3 ms at -20 C brings the pin within 1 % of
-the cell), or tie EN to the cell and let the cell-ramp start-up run (row
-``cellramp_pgood``).
+When the cell is inserted, the capacitor charges through the cell's resistance
+with a time constant of 20 us at 27 C and 60 us at -20 C. Hold EN low until
+the VBAT pin is within its 2.6 to 3.2 V range (0.3 ms at -20 C brings it
+within 1 % of the cell). With EN tied to a cell inserted behind the 1 uF, a
+-20 C insertion raised PGOOD before the pin reached 2.6 V, and the rail then
+fell out of its 2 % band under the released load (a run outside CI at ss with
+the preamplifier and latch extracted, which no row repeats). The row
+``cellramp_pgood`` ramps the pin itself in 10 us.
 
 Without the capacitor the macro still starts and regulates from a fresh cell,
 with the VBAT pin dipping under each transfer's current. At ss, -20 C, from a

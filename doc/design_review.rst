@@ -408,3 +408,9 @@ built in this release and stay open.
        recipe and for the sign-off's post scripts.
      - .ci/run with PATH holding only the system's directories and an empty
        HOME.
+   * - BR9
+     - serious
+     - With EN tied to a cell inserted behind 1 uF at -20 C, PGOOD rose
+       below 2.6 V and the rail left its band.
+     - Documents state that there is no undervoltage lock-out.
+     - A run outside CI.

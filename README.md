@@ -284,11 +284,12 @@ rail left out). The wiring capacitance stays as extracted.
 | EN | input | 0 / VBAT | Enable, active high, taken as a level. Each rise starts a start-up and a calibration |
 | PGOOD | output | 0 / VOUT | High once calibration is done and the rail has been bled to its threshold. It releases the load |
 
-EN must rise only once VREF and CLK have settled. Where EN is tied to the
-cell, VREF and CLK must settle before BIASOK rises, which takes about 1 us
-after the cell reaches 2.6 V. The macro cannot tell a reference that is
-still rising from a valid one, and the logic leaves reset on two "above"
-decisions against it.
+EN must rise only once VREF and CLK have settled. The macro has no
+undervoltage lock-out. With EN high the bias starts, BIASOK rises and
+transfers fire well below 2.6 V. Where EN is tied to the cell, VREF and CLK
+must therefore settle before the cell is applied. The macro cannot tell a
+reference that is still rising from a valid one, and the logic leaves reset on
+two "above" decisions against it.
 
 ## Operation
 
