@@ -410,7 +410,8 @@ built in this release and stay open.
        HOME.
    * - BR9
      - serious
-     - With EN tied to a cell inserted behind 1 uF at -20 C, PGOOD rose
-       below 2.6 V and the rail left its band.
-     - Documents state that there is no undervoltage lock-out.
-     - A run outside CI.
+     - EN tied to a cell inserted at -20 C let PGOOD rise below 2.6 V and
+       the rail leave its band.
+     - Documents name the missing undervoltage lock-out and ask for EN low
+       until 2.6 V.
+     - Run outside CI.
